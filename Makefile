@@ -1,0 +1,45 @@
+CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists typical test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Leaf netlists keep the symbols' junction-area expressions
+build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+build/spice:
+	mkdir -p $@
+
+clean:
+	rm -rf build
+
+# MAIN JOB: every bench once at the typical corner
+BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/cowlrail.toml)
+
+typical: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/cowlrail.toml $$bench --corner tt || exit 1; done
+
+# TESTS AND SIGN-OFF, as CI runs them
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlists
+	@status=0; \
+	tclsh tests/run.tcl > build/tests.log 2>&1 || status=1; \
+	cat build/tests.log; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff-$$name.log 2>&1 || status=1; \
+	    cat build/signoff-$$name.log; \
+	    tclsh scripts/bench_times.tcl build/signoff/$$name/report.json || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
+	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
+	tail -n 1 build/tests.log; \
+	exit $$status

@@ -1,0 +1,28 @@
+cowlrail supply rejection
+.include ../spice/cowlrail.spice
+
+* SUPPLY WITH AC RIPPLE, REFERENCE, RANGE
+vsup vsup 0 dc {vdd} ac 1
+rsup vsup vin 0.1
+vref vrefsrc 0 1.2
+xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
+vrange vrangesrc 0 {1.8*sel18}
+rrange vrangesrc range 10k
+
+* REGULATOR AND LOAD
+xdut vin 0 ref range vout cowlrail
+cout vout vesr 1u
+resr vesr 0 0.1
+iload vout 0 {iload}
+
+.control
+op
+let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "ibias_ua = $&ibias_ua"
+ac dec 20 10 10meg
+let rejection = -20*log10(mag(v(vout)/v(vin)))
+meas ac psrr_db find rejection at=10k
+meas ac psrr_1k_db find rejection at=1k
+meas ac psrr_100k_db find rejection at=100k
+.endc
+.end

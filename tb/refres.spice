@@ -1,0 +1,27 @@
+cowlrail bench reference resistor noise
+* The kit's body model of res_xhigh_po is noiseless in ngspice, so the bench
+* resistor must be res_high_po and must show its full thermal noise here.
+.include ../spice/cowlrail.spice
+.param sel18=1 iload=0.01
+
+* SUPPLY, REFERENCE, RANGE
+vsup vsup 0 {vdd}
+rsup vsup vin 0.1
+vref vrefsrc 0 dc 1.2 ac 1
+xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
+vrange vrangesrc 0 {1.8*sel18}
+rrange vrangesrc range 10k
+
+* REGULATOR AND LOAD
+xdut vin 0 ref range vout cowlrail
+cout vout vesr 1u
+resr vesr 0 0.1
+iload vout 0 {iload}
+
+.control
+noise v(ref) vref lin 1 1k 1k 1
+setplot noise1
+let density_nv = 1e9*sqrt(onoise_r.xrref.x0.rbody^2 + onoise_r.xrref.x0.rhead^2)
+echo "density_nv = $&density_nv"
+.endc
+.end

@@ -1,0 +1,28 @@
+cowlrail regulation at the operating point
+.include ../spice/cowlrail.spice
+
+* SUPPLY, REFERENCE, RANGE
+vsup vsup 0 {vdd}
+rsup vsup vin 0.1
+vref vrefsrc 0 1.2
+xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
+vrange vrangesrc 0 {1.8*sel18}
+rrange vrangesrc range 10k
+
+* REGULATOR AND LOAD
+xdut vin 0 ref range vout cowlrail
+cout vout vesr 1u
+resr vesr 0 0.1
+iload vout 0 {iload}
+vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
+
+.control
+op
+let vout_err_pct = 100*(v(vout) - v(nominal))/v(nominal)
+let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
+let iin_ua = -1e6*i(vsup)
+echo "vout_err_pct = $&vout_err_pct"
+echo "ibias_ua = $&ibias_ua"
+echo "iin_ua = $&iin_ua"
+.endc
+.end

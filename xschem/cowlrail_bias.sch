@@ -1,0 +1,529 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cowlrail_bias: weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors} -300 -900 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -280 -800 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} -280 -780 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -280 -760 0 0 {name=p3 lab=RANGE}
+C {devices/opin.sym} -280 -740 0 0 {name=p4 lab=IBEA}
+C {devices/opin.sym} -280 -720 0 0 {name=p5 lab=IBAUX}
+C {devices/opin.sym} -280 -700 0 0 {name=p6 lab=ISINK}
+C {devices/opin.sym} -280 -680 0 0 {name=p7 lab=RANGEB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M3A
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=VIN}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l2 lab=m3_c}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l3 lab=VIN}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l4 lab=VPG}
+T {1 unit, diode: 0.5 uA in the resistor branch
+self-cascode 1/4 over 4/4, 0.5 uA a unit: 0.6 %/V output slope, Vsg 1.48 V at ss -40 C} 110 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -450 0 0 {name=M3B
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l5 lab=m3_c}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l6 lab=VPG}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l7 lab=VIN}
+C {devices/lab_pin.sym} -20 -450 0 0 {name=l8 lab=VPG}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -600 0 0 {name=M4A
+L=4
+W=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -630 0 1 {name=l9 lab=VIN}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l10 lab=m4_c}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l11 lab=VIN}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l12 lab=VPG}
+T {2 units: 1 uA into M1, the 2:1 ratio raises the ln term to ln 16} 810 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -450 0 0 {name=M4B
+L=4
+W=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -480 0 1 {name=l13 lab=m4_c}
+C {devices/lab_pin.sym} 720 -420 0 1 {name=l14 lab=VNG}
+C {devices/lab_pin.sym} 720 -450 0 1 {name=l15 lab=VIN}
+C {devices/lab_pin.sym} 680 -450 0 0 {name=l16 lab=VPG}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -600 0 0 {name=M5A
+L=4
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l17 lab=VIN}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l18 lab=m5_c}
+C {devices/lab_pin.sym} 1420 -600 0 1 {name=l19 lab=VIN}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l20 lab=VPG}
+T {4 units: 2.0 uA into the error amplifier} 1510 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -450 0 0 {name=M5B
+L=4
+W=4
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -480 0 1 {name=l21 lab=m5_c}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=l22 lab=IBEA}
+C {devices/lab_pin.sym} 1420 -450 0 1 {name=l23 lab=VIN}
+C {devices/lab_pin.sym} 1380 -450 0 0 {name=l24 lab=VPG}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -600 0 0 {name=M6A
+L=4
+W=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l25 lab=VIN}
+C {devices/lab_pin.sym} 2120 -570 0 1 {name=l26 lab=m6_c}
+C {devices/lab_pin.sym} 2120 -600 0 1 {name=l27 lab=VIN}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l28 lab=VPG}
+T {4 units: 2.0 uA into the auxiliary amplifier} 2210 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -450 0 0 {name=M6B
+L=4
+W=4
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -480 0 1 {name=l29 lab=m6_c}
+C {devices/lab_pin.sym} 2120 -420 0 1 {name=l30 lab=IBAUX}
+C {devices/lab_pin.sym} 2120 -450 0 1 {name=l31 lab=VIN}
+C {devices/lab_pin.sym} 2080 -450 0 0 {name=l32 lab=VPG}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -600 0 0 {name=M7A
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -630 0 1 {name=l33 lab=VIN}
+C {devices/lab_pin.sym} 2820 -570 0 1 {name=l34 lab=m7_c}
+C {devices/lab_pin.sym} 2820 -600 0 1 {name=l35 lab=VIN}
+C {devices/lab_pin.sym} 2780 -600 0 0 {name=l36 lab=VPG}
+T {1 unit: 0.5 uA load of the RANGE inverter} 2910 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -450 0 0 {name=M7B
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -480 0 1 {name=l37 lab=m7_c}
+C {devices/lab_pin.sym} 2820 -420 0 1 {name=l38 lab=RANGEB}
+C {devices/lab_pin.sym} 2820 -450 0 1 {name=l39 lab=VIN}
+C {devices/lab_pin.sym} 2780 -450 0 0 {name=l40 lab=VPG}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -150 0 0 {name=M1
+L=2
+W=10
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l41 lab=VNG}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l44 lab=VNG}
+T {W/L 10/2 x5, diode: weak inversion at 1 uA (Vgs 0.72 V at tt)} 110 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -150 0 0 {name=M2
+L=2
+W=10
+nf=1
+mult=40
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -180 0 1 {name=l45 lab=VPG}
+C {devices/lab_pin.sym} 720 -120 0 1 {name=l46 lab=NS}
+C {devices/lab_pin.sym} 720 -150 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l48 lab=VNG}
+T {x40 of the M1 unit at half the current: K = 8
+L 2 um holds DIBL to a 1.2 %/V drain slope} 810 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 30 0 0 {name=R1
+W=0.69
+L=455
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l49 lab=NS}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l51 lab=VSS}
+T {W 0.69 um, L 455 um, 215 kOhm: 107 mV (n Vt ln 16) across it gives 0.5 uA at tt} 830 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -150 0 0 {name=M8
+L=2
+W=10
+nf=1
+mult=20
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=l52 lab=ISINK}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l55 lab=VNG}
+T {x20 of the M1 unit: 4 uA bleed from VOUT, drain only sinks} 1510 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -150 0 0 {name=M9
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -180 0 1 {name=l56 lab=RANGE}
+C {devices/lab_pin.sym} 2120 -120 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 2120 -150 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 2080 -150 0 0 {name=l59 lab=VNG}
+T {1 unit: 0.2 uA pull-down, an open RANGE selects 1.2 V} 2210 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -150 0 0 {name=M10
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -180 0 1 {name=l60 lab=RANGEB}
+C {devices/lab_pin.sym} 2820 -120 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 2820 -150 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 2780 -150 0 0 {name=l63 lab=RANGE}
+T {W/L 2/1: sinks 60 uA at RANGE 1.6 V, ss -40 C,
+and leaks 17 nA at 0.4 V, ff 125 C, against the 0.5 uA of M7} 2910 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -700 0 0 {name=M11
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -730 0 1 {name=l64 lab=VIN}
+C {devices/lab_pin.sym} 3620 -670 0 1 {name=l65 lab=su1}
+C {devices/lab_pin.sym} 3620 -700 0 1 {name=l66 lab=VIN}
+C {devices/lab_pin.sym} 3580 -700 0 0 {name=l67 lab=VSS}
+T {ten 0.42/20 in series with the gate at VSS: a 74 nA (ss, -40 C, 2.5 V) to 170 nA (ff, 125 C, 3.6 V) pull-up on X,
+so the start-up draws little once the core runs} 3710 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -570 0 0 {name=M12
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -600 0 1 {name=l68 lab=su1}
+C {devices/lab_pin.sym} 3620 -540 0 1 {name=l69 lab=su2}
+C {devices/lab_pin.sym} 3620 -570 0 1 {name=l70 lab=VIN}
+C {devices/lab_pin.sym} 3580 -570 0 0 {name=l71 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -440 0 0 {name=M13
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -470 0 1 {name=l72 lab=su2}
+C {devices/lab_pin.sym} 3620 -410 0 1 {name=l73 lab=su3}
+C {devices/lab_pin.sym} 3620 -440 0 1 {name=l74 lab=VIN}
+C {devices/lab_pin.sym} 3580 -440 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -310 0 0 {name=M14
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -340 0 1 {name=l76 lab=su3}
+C {devices/lab_pin.sym} 3620 -280 0 1 {name=l77 lab=su4}
+C {devices/lab_pin.sym} 3620 -310 0 1 {name=l78 lab=VIN}
+C {devices/lab_pin.sym} 3580 -310 0 0 {name=l79 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -180 0 0 {name=M15
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -210 0 1 {name=l80 lab=su4}
+C {devices/lab_pin.sym} 3620 -150 0 1 {name=l81 lab=su5}
+C {devices/lab_pin.sym} 3620 -180 0 1 {name=l82 lab=VIN}
+C {devices/lab_pin.sym} 3580 -180 0 0 {name=l83 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -50 0 0 {name=M16
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 -80 0 1 {name=l84 lab=su5}
+C {devices/lab_pin.sym} 3620 -20 0 1 {name=l85 lab=su6}
+C {devices/lab_pin.sym} 3620 -50 0 1 {name=l86 lab=VIN}
+C {devices/lab_pin.sym} 3580 -50 0 0 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 80 0 0 {name=M17
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 50 0 1 {name=l88 lab=su6}
+C {devices/lab_pin.sym} 3620 110 0 1 {name=l89 lab=su7}
+C {devices/lab_pin.sym} 3620 80 0 1 {name=l90 lab=VIN}
+C {devices/lab_pin.sym} 3580 80 0 0 {name=l91 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 210 0 0 {name=M18
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 180 0 1 {name=l92 lab=su7}
+C {devices/lab_pin.sym} 3620 240 0 1 {name=l93 lab=su8}
+C {devices/lab_pin.sym} 3620 210 0 1 {name=l94 lab=VIN}
+C {devices/lab_pin.sym} 3580 210 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 340 0 0 {name=M19
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 310 0 1 {name=l96 lab=su8}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l97 lab=su9}
+C {devices/lab_pin.sym} 3620 340 0 1 {name=l98 lab=VIN}
+C {devices/lab_pin.sym} 3580 340 0 0 {name=l99 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 470 0 0 {name=M20
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 440 0 1 {name=l100 lab=su9}
+C {devices/lab_pin.sym} 3620 500 0 1 {name=l101 lab=X}
+C {devices/lab_pin.sym} 3620 470 0 1 {name=l102 lab=VIN}
+C {devices/lab_pin.sym} 3580 470 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5000 -300 0 0 {name=M21
+L=2
+W=10
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 -330 0 1 {name=l104 lab=X}
+C {devices/lab_pin.sym} 5020 -270 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 5020 -300 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 4980 -300 0 0 {name=l107 lab=VNG}
+T {x5 of the M1 unit: sinks 1 uA once the core runs,
+which holds X at a few mV against the stack} 5110 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5000 -50 0 0 {name=M22
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5020 -80 0 1 {name=l108 lab=VPG}
+C {devices/lab_pin.sym} 5020 -20 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 5020 -50 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 4980 -50 0 0 {name=l111 lab=X}
+T {W/L 0.42/2: pulls VPG low while X is high, so zero current is no solution,
+and stays off (pA) once the core runs} 5110 -70 0 0 0.2 0.2 {}

@@ -1,0 +1,263 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cowlrail_ea: current-mirror OTA with asymmetric Miller compensation} -800 -1100 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MB
+L=4
+W=60
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 60/4, 6 fingers: weak inversion at 2 uA keeps IBIAS near 0.95 V} 90 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 150 0 0 {name=RB1
+L=19.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {RB1 to RB3 in series: three units of R0, 0.12 V at 2 uA} 90 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 250 0 0 {name=RB2
+L=19.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 350 0 0 {name=RB3
+L=19.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=RF
+L=4000
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {4 MOhm with CF: keeps MB noise out of the tail above 4 kHz, where only the INN path passes it} 90 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {6 x 30 um x 30 um, about 11 pF} 90 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M0
+L=4
+W=180
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {3 x MB: 6 uA tail, weak inversion for 0.1 V saturation at ss, -40 C} 990 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 150 0 0 {name=R0
+L=19.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {L 19.5 um, 20 kOhm: degeneration cuts the tail noise} 690 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -400 0 0 {name=M1
+L=4
+W=160
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 160/4: weak inversion at gm/Id 19, and 640 um2 of gate for flicker noise} 990 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M2
+L=4
+W=160
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {matched to M1} 1890 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -700 0 0 {name=M3
+L=6
+W=9.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 9.5/6: gm/Id near 6 gives a mid-band gain gm1/(2 gm3) of 1.6} 990 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -700 0 0 {name=M5
+L=6
+W=95
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {10 x M3, 30 uA: 1/gm5 below 6 kOhm} 90 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -850 0 0 {name=RX
+L=3200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {3.2 MOhm: zero 1/(pi RX CC) near 2.4 kHz} 90 -870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -850 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
+T {22 x 30 um x 30 um, about 41 pF} -310 -870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=M4
+L=6
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 8/6: low gm keeps its noise down, Vsg below 1.55 V at ss, -40 C} 1890 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -700 0 0 {name=M6
+L=6
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {2 x M4, 6 uA} 2790 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -300 0 0 {name=M7
+L=16
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 24/16: gm/Id near 6.5 and area for flicker noise} 2790 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 -300 0 0 {name=M8
+L=16
+W=120
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {5 x M7: sinks the 30 uA of M5, L 16 um for output resistance} 3690 -320 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -800 -900 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} -800 -880 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -800 -860 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -800 -840 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -800 -820 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -800 -800 0 0 {name=p6 lab=IBIAS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=sb}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IBIAS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 0 120 0 1 {name=l5 lab=sb}
+C {devices/lab_pin.sym} 0 180 0 1 {name=l6 lab=sb1}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 0 220 0 1 {name=l8 lab=sb1}
+C {devices/lab_pin.sym} 0 280 0 1 {name=l9 lab=sb2}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 0 320 0 1 {name=l11 lab=sb2}
+C {devices/lab_pin.sym} 0 380 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 0 470 0 1 {name=l14 lab=IBIAS}
+C {devices/lab_pin.sym} 0 530 0 1 {name=l15 lab=gt}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 0 620 0 1 {name=l17 lab=gt}
+C {devices/lab_pin.sym} 0 680 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l20 lab=s0}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l21 lab=gt}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 600 120 0 1 {name=l23 lab=s0}
+C {devices/lab_pin.sym} 600 180 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l26 lab=da}
+C {devices/lab_pin.sym} 920 -370 0 1 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l28 lab=INP}
+C {devices/lab_pin.sym} 920 -400 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l30 lab=db}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l32 lab=INN}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 920 -670 0 1 {name=l34 lab=da}
+C {devices/lab_pin.sym} 920 -730 0 1 {name=l35 lab=VIN}
+C {devices/lab_pin.sym} 880 -700 0 0 {name=l36 lab=da}
+C {devices/lab_pin.sym} 920 -700 0 1 {name=l37 lab=VIN}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l38 lab=OUT}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l39 lab=VIN}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l40 lab=g5}
+C {devices/lab_pin.sym} 20 -700 0 1 {name=l41 lab=VIN}
+C {devices/lab_pin.sym} 0 -880 0 1 {name=l42 lab=da}
+C {devices/lab_pin.sym} 0 -820 0 1 {name=l43 lab=g5}
+C {devices/lab_pin.sym} -20 -850 0 0 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} -400 -880 0 1 {name=l45 lab=OUT}
+C {devices/lab_pin.sym} -400 -820 0 1 {name=l46 lab=g5}
+C {devices/lab_pin.sym} 1820 -670 0 1 {name=l47 lab=db}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l48 lab=VIN}
+C {devices/lab_pin.sym} 1780 -700 0 0 {name=l49 lab=db}
+C {devices/lab_pin.sym} 1820 -700 0 1 {name=l50 lab=VIN}
+C {devices/lab_pin.sym} 2720 -670 0 1 {name=l51 lab=dc}
+C {devices/lab_pin.sym} 2720 -730 0 1 {name=l52 lab=VIN}
+C {devices/lab_pin.sym} 2680 -700 0 0 {name=l53 lab=db}
+C {devices/lab_pin.sym} 2720 -700 0 1 {name=l54 lab=VIN}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l55 lab=dc}
+C {devices/lab_pin.sym} 2720 -270 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l57 lab=dc}
+C {devices/lab_pin.sym} 2720 -300 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 3620 -330 0 1 {name=l59 lab=OUT}
+C {devices/lab_pin.sym} 3620 -270 0 1 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l61 lab=dc}
+C {devices/lab_pin.sym} 3620 -300 0 1 {name=l62 lab=VSS}
