@@ -15,9 +15,11 @@ cout vout vesr 1u
 resr vesr 0 0.1
 iload vout 0 {iload}
 
-* The sweep starts from the 3.3 V operating point and walks the input down
+* The sweep starts from the 3.3 V operating point and walks the input down.
+* Every point needs gmin stepping, so the step is 10 mV and the 2% point is
+* interpolated between points.
 .control
-dc vsup 3.3 1.6 -0.002
+dc vsup 3.3 1.6 -0.01
 let headroom = v(vin) - v(vout)
 meas dc vout_start find v(vout) at=3.3
 let limit = 0.98*vout_start
