@@ -2,7 +2,7 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists typical test clean
+.PHONY: all netlists typical check rangestep-corners clean
 
 all: netlists
 
@@ -26,6 +26,10 @@ BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {g
 typical: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/cowlrail.toml $$bench --corner tt || exit 1; done
 
+# RECORDED SWEEPS: range steps at the extreme corners, outside CI
+rangestep-corners: netlists
+	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
+
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -37,7 +41,7 @@ check: netlists
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config > build/signoff-$$name.log 2>&1 || status=1; \
 	    cat build/signoff-$$name.log; \
-	    tclsh scripts/bench_times.tcl build/signoff/$$name/report.json || status=1; \
+	    tclsh scripts/bench_times.tcl build/signoff/$$name/spec || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \

@@ -12,6 +12,9 @@ cea fbo 0 1p
 
 .control
 op
+let ibias_ua = 1e6*@m.xbias.xm6b.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "ibias_ua = $&ibias_ua"
+
 noise v(fbo) vout dec 20 10 100k 1
 setplot noise1
 wrdata fbnet_noise.txt

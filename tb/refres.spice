@@ -19,6 +19,10 @@ resr vesr 0 0.1
 iload vout 0 {iload}
 
 .control
+op
+let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "ibias_ua = $&ibias_ua"
+
 noise v(ref) vref lin 1 1k 1k 1
 setplot noise1
 let density_nv = 1e9*sqrt(onoise_r.xrref.x0.rbody^2 + onoise_r.xrref.x0.rhead^2)
