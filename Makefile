@@ -2,7 +2,7 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists typical check rangestep-corners clean
+.PHONY: all netlists typical check rangestep-corners range12-noise-check clean
 
 all: netlists
 
@@ -29,6 +29,14 @@ typical: netlists
 # RECORDED SWEEPS: range steps at the extreme corners, outside CI
 rangestep-corners: netlists
 	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
+
+# 1.2 V range noise with the switch, and in a copy with the switch as its Ron
+range12-noise-check: netlists
+	rm -rf build/range12 && mkdir -p build/range12
+	rsync -a --exclude build --exclude .git ./ build/range12/
+	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
+	signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
+	cd build/range12 && signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
 
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -91,6 +91,11 @@ ss_cold and ff_hot on the schematic: the 1.2 V to 1.8 V step settles within
 network) are in `signoff/cowlrail.toml`; three error amplifier rows are open
 at one corner each.
 
+On the 1.2 V range at tt the output noise is 13.147 uVrms with the range
+switch and 13.150 uVrms with the switch replaced by 56 Ohm of res_high_po
+(`make range12-noise-check`, schematic), so the switch's modelled noise does
+not disturb that figure.
+
 ## Tools
 
 The project needs the sign-off command `signoff` (installed with the machine,
@@ -111,7 +116,10 @@ On a fresh machine, two commands do all the set-up and work:
   This is what `.ci/run` calls.
 
 `make rangestep-corners` runs the 100 ms range-step bench at ss_cold and
-ff_hot, which CI leaves out.
+ff_hot, which CI leaves out. `make range12-noise-check` runs the noise bench on
+the 1.2 V range twice at tt, once as built and once in a copy whose range
+switch is replaced by a res_high_po of its on-resistance, because the kit
+gives a fully-on 5 V NMOS false thermal noise.
 
 ## Layout of the repository
 
