@@ -108,11 +108,11 @@ the schematic.
      - A load step from 0.1 mA to 20 mA collapses VOUT, because the EA cannot
        slew the pass gate past M5, which C_c ties to OUT.
      - serious
-     - Not fixed yet. The droop is 30% at tt and 40% at ss_cold against a 5%
-       row. Three gate-drive paths were tried without success (see the design
-       notes), so the case stays open.
+     - A droop pull-down in cowlrail_ea that is off in regulation and sinks
+       milliamperes from GATE once FB falls a few tens of mV below REF. The
+       droop fell from 30% to 2.7% at tt (40% to 2.7% at ss_cold).
      - Rows ``load_step_droop`` and ``load_step_overshoot`` (bench
-       ``loadstep``, every corner), listed in ``signoff/pending``.
+       ``loadstep``, every corner, at most 5% each).
    * - 15
      - Start-up benches pass a bias that never starts, because they compare
        with the run's own final value.

@@ -261,3 +261,306 @@ C {devices/lab_pin.sym} 3620 -330 0 1 {name=l59 lab=OUT}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 3580 -300 0 0 {name=l61 lab=dc}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l62 lab=VSS}
+T {DROOP PULL-DOWN} 0 850 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MS1
+L=4
+W=15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 15/4 at the current density of MB: 0.5 uA with RS1} 90 1780 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l101 lab=inp_shift}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l102 lab=s1}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l103 lab=gt}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1950 0 0 {name=RS1
+L=234
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {L 234 um, 240 kOhm: 0.12 V at 0.5 uA, as RB1 to RB3} 90 1930 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 0 1920 0 1 {name=l105 lab=s1}
+C {devices/lab_pin.sym} 0 1980 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} -20 1950 0 0 {name=l107 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=MS2
+L=4
+W=15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {as MS1} 990 1780 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 920 1770 0 1 {name=l108 lab=inn_shift}
+C {devices/lab_pin.sym} 920 1830 0 1 {name=l109 lab=s2}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l110 lab=gt}
+C {devices/lab_pin.sym} 920 1800 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1950 0 0 {name=RS2
+L=234
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {as RS1} 990 1930 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 900 1920 0 1 {name=l112 lab=s2}
+C {devices/lab_pin.sym} 900 1980 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 880 1950 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MS3
+L=4
+W=15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {as MS1} 1890 1780 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=l115 lab=pmirror}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l116 lab=s3}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l117 lab=gt}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l118 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1950 0 0 {name=RS3
+L=234
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {as RS1} 1890 1930 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1800 1920 0 1 {name=l119 lab=s3}
+C {devices/lab_pin.sym} 1800 1980 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 1780 1950 0 0 {name=l121 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 1800 0 0 {name=MS4
+L=4
+W=30
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {2 x MS1, 1 uA: more than twice the resting stack current, so MPD is off at rest} 2790 1780 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2720 1770 0 1 {name=l122 lab=pull}
+C {devices/lab_pin.sym} 2720 1830 0 1 {name=l123 lab=s4}
+C {devices/lab_pin.sym} 2680 1800 0 0 {name=l124 lab=gt}
+C {devices/lab_pin.sym} 2720 1800 0 1 {name=l125 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1950 0 0 {name=RS4
+L=117
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+T {half of RS1} 2790 1930 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2700 1920 0 1 {name=l126 lab=s4}
+C {devices/lab_pin.sym} 2700 1980 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 2680 1950 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1100 0 0 {name=MF1
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 10/1: shifts INP down about 0.9 V, so the stack fits under VIN 2.5 V} 90 1080 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l129 lab=VIN}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l130 lab=inp_shift}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l131 lab=INP}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1100 0 0 {name=MF2
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {matched to MF1} 990 1080 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l133 lab=VIN}
+C {devices/lab_pin.sym} 920 1130 0 1 {name=l134 lab=inn_shift}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l135 lab=INN}
+C {devices/lab_pin.sym} 920 1100 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 900 0 0 {name=MP1
+L=4
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 10/4, 0.5 uA} 1890 880 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l137 lab=VIN}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l138 lab=pmirror}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l139 lab=pmirror}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l140 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 900 0 0 {name=MP2
+L=4
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {matched to MP1, feeds the replica} 2790 880 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2720 870 0 1 {name=l141 lab=VIN}
+C {devices/lab_pin.sym} 2720 930 0 1 {name=l142 lab=replica}
+C {devices/lab_pin.sym} 2680 900 0 0 {name=l143 lab=pmirror}
+C {devices/lab_pin.sym} 2720 900 0 1 {name=l144 lab=VIN}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2700 1150 0 0 {name=MR1
+L=0.9
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+T {native, W/L 20/0.9: sets the stack gate at 0.5 uA} 2790 1130 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2720 1120 0 1 {name=l145 lab=replica}
+C {devices/lab_pin.sym} 2720 1180 0 1 {name=l146 lab=replica_mid}
+C {devices/lab_pin.sym} 2680 1150 0 0 {name=l147 lab=replica}
+C {devices/lab_pin.sym} 2720 1150 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 1400 0 0 {name=MR2
+L=1
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 20/1, same body bias as MK2} 2790 1380 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2720 1370 0 1 {name=l149 lab=replica_mid}
+C {devices/lab_pin.sym} 2720 1430 0 1 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 2680 1400 0 0 {name=l151 lab=inn_shift}
+C {devices/lab_pin.sym} 2720 1400 0 1 {name=l152 lab=VIN}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 3600 1150 0 0 {name=MK1
+L=0.9
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+T {half of MR1, rests near 0.45 uA with its drain at VIN} 3690 1130 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3620 1120 0 1 {name=l153 lab=VIN}
+C {devices/lab_pin.sym} 3620 1180 0 1 {name=l154 lab=stack}
+C {devices/lab_pin.sym} 3580 1150 0 0 {name=l155 lab=replica}
+C {devices/lab_pin.sym} 3620 1150 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 1400 0 0 {name=MK2
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {half of MR2: the current grows exponentially as INP falls below INN} 3690 1380 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3620 1370 0 1 {name=l157 lab=stack}
+C {devices/lab_pin.sym} 3620 1430 0 1 {name=l158 lab=pull}
+C {devices/lab_pin.sym} 3580 1400 0 0 {name=l159 lab=inp_shift}
+C {devices/lab_pin.sym} 3620 1400 0 1 {name=l160 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4500 1400 0 0 {name=MD
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 2/1} 4590 1380 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 4520 1370 0 1 {name=l161 lab=pull}
+C {devices/lab_pin.sym} 4520 1430 0 1 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 4480 1400 0 0 {name=l163 lab=pull}
+C {devices/lab_pin.sym} 4520 1400 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5400 1400 0 0 {name=MPD
+L=1
+W=200
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {100 x MD: some mA out of the pass gate during a droop} 5490 1380 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 5420 1370 0 1 {name=l165 lab=OUT}
+C {devices/lab_pin.sym} 5420 1430 0 1 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 5380 1400 0 0 {name=l167 lab=pull}
+C {devices/lab_pin.sym} 5420 1400 0 1 {name=l168 lab=VSS}

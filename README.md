@@ -40,7 +40,7 @@ measurements and carries the estimated wire loads.
 | Cell | Ports | Topology |
 |---|---|---|
 | cowlrail_pass | VIN GATE VOUT | common-source PMOS, pfet_g5v0d10v5 8000 um / 1 um in 400 fingers |
-| cowlrail_ea | VIN VSS INP INN OUT IBIAS | current-mirror OTA with an NMOS input pair and asymmetric Miller compensation (R_x 3.2 MOhm, C_c 40 pF) |
+| cowlrail_ea | VIN VSS INP INN OUT IBIAS | current-mirror OTA with an NMOS input pair and asymmetric Miller compensation (R_x 3.2 MOhm, C_c 40 pF), with a droop pull-down on OUT that is off in regulation |
 | cowlrail_aux | VIN VSS INP INN OUT IBIAS | five-transistor OTA with an NMOS input pair |
 | cowlrail_fbnet | VOUT X FBO N RANGEB VSS | resistive divider (R1 100 kOhm, R2 200 kOhm) with speed-up capacitor C_B 150 pF and a native range switch across R1, and the boost network R3 4 MOhm with C3 40 pF and C4 160 pF |
 | cowlrail_bias | VIN VSS RANGE IBEA IBAUX ISINK RANGEB | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch, ratioed RANGE inverter, 0.2 uA RANGE pull-down |
@@ -56,6 +56,16 @@ measurements and carries the estimated wire loads.
 Every device on VIN is a 5 V device, every resistor is res_high_po and every
 capacitor is kit MIM.
 
+The asymmetric compensation makes M5 of the error amplifier look like a diode
+through C_c above the zero, so the amplifier alone cannot pull the pass gate
+down fast enough for a 20 mA load step. A droop pull-down inside cowlrail_ea
+compares level-shifted copies of INP and INN in a native and PMOS stack against
+a replica. Its current grows exponentially once FB falls more than a few tens
+of mV below REF, and after a 1 uA subtraction a 1:100 mirror pulls milliamperes
+out of GATE. At rest the stack carries less than half of the subtracted
+current, so the path is off and leaves the loop's small-signal figures
+unchanged.
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
@@ -68,24 +78,24 @@ listed in `signoff/pending`.
 |---|---|---|---|---|
 | Output noise, 10 Hz to 100 kHz, 1.8 V, 10 mA | at most 60 uVrms (stretch 30) | 18.5 uVrms | 21.4 uVrms (ff_hot) | met on the schematic |
 | Reference noise ratio, 1.8 V, 10 mA | at most 0.4 | 0.233 | tt only | met on the schematic |
-| Loop phase margin, 0.1 and 20 mA, both ranges | at least 45 deg | 57.2 deg | 52.1 deg (ss_cold, 20 mA, 1.2 V) | met on the schematic |
+| Loop phase margin, 0.1 and 20 mA, both ranges | at least 45 deg | 57.0 deg | 51.9 deg (ss_cold, 20 mA, 1.2 V) | met on the schematic |
 | Loop phase margin, no load, both ranges | at least 45 deg | 53.5 deg | 53.5 deg (tt) | met on the schematic |
 | Dropout, 20 mA, 1.8 V | at most 300 mV | | 82.6 mV (ss_cold only) | met on the schematic |
-| Supply rejection at 10 kHz, 2.5 V, 10 mA | at least 40 dB | 47.0 dB | 45.3 dB (ff_hot) | met on the schematic |
-| Quiescent current, no load, 3.3 V | at most 120 uA | 96.8 uA | tt only | met on the schematic |
-| Output error with 16 mismatch samples | within 1% | -0.58% | tt only | met on the schematic |
-| Output error, every corner | within 2% | -0.30% | -0.53% (ff_hot) | met on the schematic |
+| Supply rejection at 10 kHz, 2.5 V, 10 mA | at least 40 dB | 47.1 dB | 45.3 dB (ff_hot) | met on the schematic |
+| Quiescent current, no load, 3.3 V | at most 120 uA | 99.3 uA | tt only | met on the schematic |
+| Output error with 16 mismatch samples | within 1% | -0.69% | tt only | met on the schematic |
+| Output error, every corner | within 2% | -0.30% | -0.52% (ff_hot) | met on the schematic |
 | Auxiliary loop phase margin | at least 45 deg | 91.6 deg | 91.6 deg (tt) | met on the schematic |
-| Power-up settling to 2%, 10 mA | at most 10 ms | 2.94 ms | 3.58 ms (ss_cold) | met on the schematic |
+| Power-up settling to 2%, 10 mA | at most 10 ms | 2.88 ms | 3.47 ms (ss_cold) | met on the schematic |
 | Power-up overshoot | at most 5% | 0% | 0% | met on the schematic |
 | Bias start-up after VIN crosses 2 V | at most 200 us | 1.4 us | 1.7 us (ff_hot) | met on the schematic |
 | Model against transistors | within 20% | | | open: no model yet |
-| Load-step droop, 0.1 to 20 mA in 1 us | at most 5% | 30% | 40% (ss_cold) | open |
-| Load-step overshoot, 20 to 0.1 mA in 1 us | at most 5% | 3.4% | 4.0% (ss_cold) | met on the schematic |
+| Load-step droop, 0.1 to 20 mA in 1 us | at most 5% | 2.7% | 3.2% (ff_hot) | met on the schematic |
+| Load-step overshoot, 20 to 0.1 mA in 1 us | at most 5% | 3.2% | 3.3% (ff_hot) | met on the schematic |
 
 The range-step bench runs at tt in CI. `make rangestep-corners` ran it at
 ss_cold and ff_hot on the schematic: the 1.2 V to 1.8 V step settles within
-1.3 ms with under 0.01% overshoot, and the 1.8 V to 1.2 V step settles within
+0.08 ms with at most 0.41% overshoot, and the 1.8 V to 1.2 V step settles within
 59 ms with no load (ss_cold), 7.0 ms at 0.1 mA and 0.3 ms at 20 mA, with at most
 2.3% undershoot. The block rows (error amplifier, bias, pass device, feedback
 network) are in `signoff/cowlrail.toml`; three error amplifier rows are open
@@ -99,7 +109,7 @@ not disturb that figure.
 ## Tools
 
 The project needs the sign-off command `signoff` (installed with the machine,
-see `signoff help`), xschem, ngspice, tclsh with tcllib, make and the sky130A kit
+see `signoff help`), xschem, ngspice, tclsh, make, rsync, patch and the sky130A kit
 under `$PDK_ROOT`. `signoff` runs every bench at the typical, slow and fast
 corners and judges each figure against the rows in `signoff/`. Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
