@@ -33,7 +33,7 @@ the schematic.
        contribution at FBO; row ``fbnet_switch_noise``. The noise integrator
        fails on a negative or non-finite density (its tests). ``make
        range12-noise-check`` compares the 1.2 V range with the switch and
-       with a 56 Ohm res_high_po in its place: 13.147 and 13.150 uVrms at tt.
+       with a 56 Ohm res_high_po in its place: 13.141 and 13.144 uVrms at tt.
    * - 3
      - A 4 mm / 0.5 um pass device has ro of 200 to 260 Ohm, so supply
        rejection at 10 kHz is 38.6 to 41 dB.

@@ -101,8 +101,8 @@ ss_cold and ff_hot on the schematic: the 1.2 V to 1.8 V step settles within
 network) are in `signoff/cowlrail.toml`; three error amplifier rows are open
 at one corner each.
 
-On the 1.2 V range at tt the output noise is 13.147 uVrms with the range
-switch and 13.150 uVrms with the switch replaced by 56 Ohm of res_high_po
+On the 1.2 V range at tt the output noise is 13.141 uVrms with the range
+switch and 13.144 uVrms with the switch replaced by 56 Ohm of res_high_po
 (`make range12-noise-check`, schematic), so the switch's modelled noise does
 not disturb that figure.
 
