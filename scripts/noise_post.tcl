@@ -1,18 +1,6 @@
 # Figures of the noise testbench from the spectra it writes
 
-source [file join [file dirname [info script]] noise_integrate.tcl]
-
-proc quadrature {args} {
-    set sum 0.0
-    foreach value $args {
-        set sum [expr {$sum + $value*$value}]
-    }
-    return [expr {sqrt($sum)}]
-}
-
-proc band_rms {path column} {
-    noise::integrate [noise::read_spectrum $path $column] 10 1e5
-}
+source [file join [file dirname [info script]] noise_contributions.tcl]
 
 if {[catch {
     if {[info exists env(SIGNOFF_DIR)]} {
@@ -23,9 +11,8 @@ if {[catch {
     set output [file join $folder noise_vout.txt]
     set own [file join $folder noise_ref.txt]
 
-    set total [band_rms $output 1]
-    set reference [quadrature [band_rms $output 2] [band_rms $output 3]]
-    set reference_own [quadrature [band_rms $own 1] [band_rms $own 2]]
+    lassign [contributions $output {total=1 reference=2,3}] - total - reference
+    lassign [contributions $own {own=1,2}] - reference_own
     if {$reference_own <= 0} {
         error "the reference resistor shows no noise of its own"
     }
