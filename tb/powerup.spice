@@ -1,13 +1,15 @@
 cowlrail power-up
 .include ../spice/cowlrail.spice
+.param ramp_us=100 range_open=0
 
 * SUPPLY RAMP, REFERENCE, RANGE
-vsup vsup 0 pwl(0 0 100u {vdd})
+vsup vsup 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsup vsup vin 0.1
 vref vrefsrc 0 1.2
 xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
 vrange vrangesrc 0 {1.8*sel18}
-rrange vrangesrc range 10k
+* range_open = 1 leaves the RANGE pin on 1 TOhm, as good as open
+rrange vrangesrc range {10k + range_open*1e12}
 
 * REGULATOR AND LOAD
 xdut vin 0 ref range vout cowlrail
@@ -16,21 +18,55 @@ resr vesr 0 0.1
 rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
+.csparam ramp={ramp_us}
+.tran 2u {ramp_us*1u + 12m} 0 2u uic
+
 .control
-tran 2u 12m 0 2u uic
+save v(vsup) v(vout) v(nominal) i(vsup)
+run
+let tramp = ramp*1e-6
+let tend = tramp + 12e-3
 let nominal = v(nominal)[0]
-meas tran final find v(vout) at=12m
-meas tran peak max v(vout) from=100u to=12m
+meas tran final find v(vout) at=$&tend
+meas tran peak max v(vout) from=$&tramp to=$&tend
 meas tran lowest min v(vout)
 meas tran t_supply when v(vsup)=2.49 rise=1
 let band = abs(v(vout) - final)/final
 meas tran t_settled when band=0.02 cross=last
-let settle_ms = 1000*(t_settled - t_supply)
+* With a slow ramp the output can settle before the supply reaches 2.49 V
+let settle_ms = 1000*max(t_settled - t_supply, 0)
 let overshoot_pct = 100*(peak - final)/final
 let final_err_pct = 100*(final - nominal)/nominal
+
+* Largest fall below the running peak once VOUT has passed 10% of nominal
+let vout = v(vout)
+let points = length(vout)
+let running = 0
+let dip = 0
+let started = 0
+let k = 0
+while k < points
+  if vout[k] > 0.1*nominal
+    let started = 1
+  end
+  if vout[k] > running
+    let running = vout[k]
+  end
+  if started > 0
+    if running - vout[k] > dip
+      let dip = running - vout[k]
+    end
+  end
+  let k = k + 1
+end
+let vout_dip_pct = 100*dip/nominal
+let iin_peak_ma = -1000*vecmin(i(vsup))
+
 echo "settle_ms = $&settle_ms"
 echo "overshoot_pct = $&overshoot_pct"
 echo "final_err_pct = $&final_err_pct"
 echo "vout_min_v = $&lowest"
+echo "vout_dip_pct = $&vout_dip_pct"
+echo "iin_peak_ma = $&iin_peak_ma"
 .endc
 .end

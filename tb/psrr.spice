@@ -16,13 +16,22 @@ resr vesr 0 0.1
 iload vout 0 {iload}
 
 .control
+save v(vin) v(vout) v(ref) v(xdut.fb) v(xdut.xcore.x)
 op
 let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "ibias_ua = $&ibias_ua"
-ac dec 20 10 10meg
+ac dec 20 1 10meg
 let rejection = -20*log10(mag(v(vout)/v(vin)))
 meas ac psrr_db find rejection at=10k
+meas ac psrr_10hz_db find rejection at=10
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
+
+* Where the supply error enters: the auxiliary amplifier (FB against X) and
+* the error amplifier (FB against REF), each over VIN at 10 Hz
+let aux_error = -20*log10(mag((v(xdut.fb) - v(xdut.xcore.x))/v(vin)))
+let ea_error = -20*log10(mag((v(xdut.fb) - v(ref))/v(vin)))
+meas ac aux_error_10hz_db find aux_error at=10
+meas ac ea_error_10hz_db find ea_error at=10
 .endc
 .end
