@@ -71,7 +71,8 @@ proc loop::polar {points} {
     return $result
 }
 
-# Worst margin over every downward unity crossing, interpolated in log magnitude
+# Worst margin over every downward unity crossing, interpolated in log
+# magnitude, and the valley margin below the last crossing
 proc loop::margin {points} {
     set curve [polar $points]
     set dc_phase [lindex $curve 0 2]
@@ -79,15 +80,25 @@ proc loop::margin {points} {
     set crossings 0
     set worst {}
     set worst_frequency {}
+    set lowest {}
+    set lowest_frequency {}
     for {set k 1} {$k < [llength $curve]} {incr k} {
         lassign [lindex $curve [expr {$k - 1}]] f1 m1 p1
         lassign [lindex $curve $k] f2 m2 p2
+        if {$m1 >= 1.0 && ($lowest eq {} || $p1 < $lowest)} {
+            set lowest $p1
+            set lowest_frequency $f1
+        }
         if {$m1 >= 1.0 && $m2 < 1.0} {
             set share [expr {log($m1)/(log($m1) - log($m2))}]
             set phase [expr {$p1 + $share*($p2 - $p1)}]
             set frequency [expr {exp(log($f1) + $share*(log($f2) - log($f1)))}]
             set margin [expr {180.0 + $phase}]
             incr crossings
+            if {$phase < $lowest} {
+                set lowest $phase
+                set lowest_frequency $frequency
+            }
             if {$worst eq {} || $margin < $worst} {
                 set worst $margin
                 set worst_frequency $frequency
@@ -101,12 +112,18 @@ proc loop::margin {points} {
         error "the loop gain never falls through unity"
     }
 
+    # Valley: the lowest phase wherever the gain exceeds unity, the crossings
+    # included, so it never reads above the phase margin
+    set valley [expr {180.0 + $lowest}]
+
     # A loop that starts near 180 degrees is positive feedback and has no margin
     if {abs($dc_phase) > 90.0} {
         set worst 0.0
+        set valley 0.0
     }
     dict create pm_deg $worst ugf_hz $worst_frequency dc_phase_deg $dc_phase \
-        dc_gain_db [expr {20.0*log10($dc_gain)}] crossings $crossings
+        dc_gain_db [expr {20.0*log10($dc_gain)}] crossings $crossings \
+        valley_margin_deg $valley valley_hz $lowest_frequency
 }
 
 proc loop::main {arguments} {
@@ -127,7 +144,7 @@ proc loop::main {arguments} {
         set path [file join $::env(SIGNOFF_DIR) $path]
     }
     set figures [margin [read_gain $path]]
-    foreach name {pm_deg ugf_hz dc_phase_deg dc_gain_db crossings} {
+    foreach name {pm_deg ugf_hz dc_phase_deg dc_gain_db crossings valley_margin_deg valley_hz} {
         puts [format "%s%s = %.6g" $prefix $name [dict get $figures $name]]
     }
 }

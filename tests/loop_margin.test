@@ -64,6 +64,7 @@ set laws {
     positive     {-100 {10} {}}
     unstable     {1000 {100 1e3 1e3} {}}
     conditional  {1e5 {1 3 10 1e4 1e4} {100 200}}
+    valley       {1e4 {1 2 1e5} {100 300}}
 }
 
 # Magnitude and unwrapped phase in degrees
@@ -110,6 +111,22 @@ proc exact_crossings {name {start 1e-3} {stop 1e8}} {
     return $crossings
 }
 
+# Lowest phase of a law while its gain is at least unity, plus 180 degrees,
+# on the same fine grid
+proc exact_valley {name {start 1e-3} {stop 1e8}} {
+    set law [dict get $::laws $name]
+    set steps 20000
+    set lowest {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set f [expr {$start * ($stop / $start) ** ($k / double($steps))}]
+        lassign [response $law $f] magnitude phase
+        if {$magnitude >= 1.0 && ($lowest eq {} || $phase < $lowest)} {
+            set lowest $phase
+        }
+    }
+    expr {180.0 + $lowest}
+}
+
 # Worst crossing of a law as {frequency margin}
 proc exact_worst {name} {
     lindex [lsort -real -index 1 [exact_crossings $name]] 0
@@ -142,21 +159,25 @@ test two-pole-3 {DC gain, DC phase and one crossing} -body {
             [dict get $result crossings]
 } -result {60.000 1 1}
 
-test two-pole-4 {closed form agrees with the bisection} -body {
-    lindex [exact_crossings two_pole] 0 1
-} -match degrees -result [lindex [two_pole 1000 100 5e4] 1]
+test two-pole-4 {margin agrees with the bisected crossing} -body {
+    figure two_pole.txt pm_deg
+} -match degrees -result [lindex [exact_crossings two_pole] 0 1]
 
 # TWO CROSSINGS
 
-test crossings-1 {laws hold their worse crossing first and second} -body {
-    set order {}
+test crossings-1 {the worse crossing is picked, first and second} -body {
+    set picked {}
     foreach name {first_worse second_worse} {
         lassign [exact_crossings $name] first second
-        lappend order [llength [exact_crossings $name]] \
-                [expr {[lindex $first 1] < [lindex $second 1] - 20.0 ? "first" : "second"}]
+        set frequency [figure $name.txt ugf_hz]
+        foreach label {first second} crossing [list $first $second] {
+            if {abs($frequency - [lindex $crossing 0]) <= 0.01 * [lindex $crossing 0]} {
+                lappend picked $label
+            }
+        }
     }
-    set order
-} -result {2 first 2 second}
+    set picked
+} -result {first second}
 
 test crossings-2 {worse crossing first} -body {
     figure first_worse.txt pm_deg
@@ -178,10 +199,38 @@ test crossings-6 {both crossings are counted} -body {
     list [figure first_worse.txt crossings] [figure second_worse.txt crossings]
 } -result {2 2}
 
+# PHASE VALLEY
+
+test valley-1 {valley below the crossover of a loop that stays above -180 degrees} -body {
+    figure valley.txt valley_margin_deg
+} -match degrees -result [exact_valley valley]
+
+test valley-2 {the valley lies well below the phase margin there} -body {
+    set result [figures valley.txt]
+    list [expr {[dict get $result pm_deg] - [dict get $result valley_margin_deg] > 60.0}] \
+            [expr {[dict get $result valley_hz] > 5.0 && [dict get $result valley_hz] < 40.0}]
+} -result {1 1}
+
+test valley-3 {phase crossing -180 degrees twice gives a negative valley margin} -body {
+    figure conditional.txt valley_margin_deg
+} -match degrees -result [exact_valley conditional]
+
+test valley-4 {a plain two-pole loop has its valley at the crossover} -body {
+    figure two_pole.txt valley_margin_deg
+} -match degrees -result [lindex [two_pole 1000 100 5e4] 1]
+
+test valley-5 {valley of a loop that falls through unity twice} -body {
+    figure first_worse.txt valley_margin_deg
+} -match degrees -result [exact_valley first_worse]
+
 # POSITIVE FEEDBACK
 
 test positive-1 {DC phase near 180 degrees gives no margin} -body {
     figure positive.txt pm_deg
+} -result 0.0
+
+test positive-3 {positive feedback gives no valley margin either} -body {
+    figure positive.txt valley_margin_deg
 } -result 0.0
 
 test positive-2 {DC phase is reported} -body {
@@ -249,7 +298,7 @@ test command-1 {figures in order} -body {
         set values($name) $value
     }
     list $code $names $message [expr {abs($values(pm_deg) - [lindex [two_pole 1000 100 5e4] 1]) <= 0.5}]
-} -result {0 {pm_deg ugf_hz dc_phase_deg dc_gain_db crossings} {} 1}
+} -result {0 {pm_deg ugf_hz dc_phase_deg dc_gain_db crossings valley_margin_deg valley_hz} {} 1}
 
 test command-2 {prefix option} -body {
     lassign [run_command -prefix aux_ [case two_pole.txt]] code output
@@ -258,7 +307,7 @@ test command-2 {prefix option} -body {
         lappend names [lindex $line 0]
     }
     list $code $names
-} -result {0 {aux_pm_deg aux_ugf_hz aux_dc_phase_deg aux_dc_gain_db aux_crossings}}
+} -result {0 {aux_pm_deg aux_ugf_hz aux_dc_phase_deg aux_dc_gain_db aux_crossings aux_valley_margin_deg aux_valley_hz}}
 
 test command-3 {positive feedback prints zero margin} -body {
     lindex [split [lindex [run_command [case positive.txt]] 1] \n] 0

@@ -124,6 +124,7 @@ set loop_laws {
     positive     {-100 {10} {}}
     unstable     {1000 {100 1e3 1e3} {}}
     conditional  {1e5 {1 3 10 1e4 1e4} {100 200}}
+    valley       {1e4 {1 2 1e5} {100 300}}
     below_unity  {0.5 {100 100} {10}}
 }
 foreach {name law} $loop_laws {
