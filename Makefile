@@ -1,3 +1,9 @@
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),)
+$(error PDK_ROOT must name a folder holding sky130A, not "$(PDK_ROOT)")
+endif
+
+.DELETE_ON_ERROR:
+
 CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -12,7 +18,8 @@ netlists: $(NETLISTS)
 build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 	@mkdir -p $(HOME)/.xschem
 	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
 
 build/spice:
 	mkdir -p $@
