@@ -8,7 +8,7 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists typical check rangestep-corners range12-noise-check clean
+.PHONY: all netlists typical check rangestep-corners range12-noise-check crossings clean
 
 all: netlists
 
@@ -44,6 +44,23 @@ range12-noise-check: netlists
 	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
 	signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
 	cd build/range12 && signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
+
+# CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
+CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives
+CROSSING_BENCHES = ea aux bias_dc pass fbnet_noise auxloop noise loop psrr regulation powerup
+CROSSING_AT_loop = --at iload=0,0.02 --at sel18=0,1
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
+	tclsh scripts/crossings_report.tcl build/crossings doc/crossings.rst
+
+build/crossings/%.done: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    signoff sim crossings/cowlrail_crossings.toml $* --corner $$corner $(CROSSING_AT_$*) \
+	        > build/crossings/$$corner.$*.log 2>&1; \
+	    echo "$* $$corner: exit $$?"; \
+	done
+	@touch $@
 
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
