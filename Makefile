@@ -2,9 +2,9 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists typical check rangestep-corners range12-noise-check clean
+.PHONY: all netlists layout typical check rangestep-corners range12-noise-check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,18 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 
 build/spice:
 	mkdir -p $@
+
+# LAYOUT: each drawn leaf from its Magic script
+LAYOUTS := build/layout/cowlrail_aux.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$@: not written"; exit 1; }
 
 clean:
 	rm -rf build
@@ -31,7 +43,7 @@ rangestep-corners: netlists
 	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
 
 # 1.2 V range noise with the switch, and in a copy with the switch as its Ron
-range12-noise-check: netlists
+range12-noise-check: netlists layout
 	rm -rf build/range12 && mkdir -p build/range12
 	rsync -a --exclude build --exclude .git ./ build/range12/
 	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
@@ -41,7 +53,7 @@ range12-noise-check: netlists
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists
+check: netlists layout
 	@status=0; \
 	tclsh tests/run.tcl > build/tests.log 2>&1 || status=1; \
 	cat build/tests.log; \

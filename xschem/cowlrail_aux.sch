@@ -214,7 +214,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -490 0 0 {name=l41 lab=VIN}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l42 lab=RP}
-C {devices/lab_pin.sym} 880 -460 0 0 {name=l43 lab=VIN}
+C {devices/lab_pin.sym} 880 -460 0 0 {name=l43 lab=VSS}
 T {175 kOhm with both 1 uA branches: 0.35 V across M3 and M4} 960 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -320 0 0 {name=MPB
 L=4
