@@ -6,7 +6,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+# Via1 lands on a vertical strip or a horizontal pad, both narrower than the
+# via, so metal1 is widened 30 nm past the via along the run of the wire.
+proc via1 {x y run} {
+    set along [expr {$run eq "v" ? 0.16 : 0.13}]
+    set across [expr {$run eq "v" ? 0.13 : 0.16}]
+    rect metal1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
 proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 
 # TRUNKS
@@ -54,7 +61,7 @@ proc row {type w l nf strips gates} {
         set marginy 1.485
     }
     set cell [magic::gencell_makecell $device w $w l $l nf $nf guard 1 \
-        viagt 100 viagb 100 viagl 100 viagr 100]
+        viagt 100 viagb 100]
     snap internal
     set spacing [expr {$l + 0.29}]
     set halfwidth [expr {$nf * $spacing / 2.0 + $marginx}]
@@ -66,7 +73,7 @@ proc row {type w l nf strips gates} {
 
     # ring tap and its bus
     set ringy [expr {$center + $halfheight - $ringoffset}]
-    via1 [expr {$x - $halfwidth + 1.2}] $ringy
+    via1 [expr {$x - $halfwidth + 1.2}] $ringy h
     bus $ring $ringy [expr {$x - $halfwidth + 1.4}]
 
     # source and drain strips, one bus height per net
@@ -83,7 +90,7 @@ proc row {type w l nf strips gates} {
     set k 0
     foreach net $strips {
         set sx [expr {$x + ($k - $nf / 2.0) * $spacing}]
-        via1 $sx $level($net)
+        via1 $sx $level($net) v
         if {$sx > $far($net)} { set far($net) $sx }
         incr k
     }
@@ -105,7 +112,7 @@ proc row {type w l nf strips gates} {
         } else {
             set sign [expr {$side eq "bottom" ? -1 : 1}]
             set py [expr {$center + $sign * ($w / 2.0 + $padoffset)}]
-            via1 $gx $py
+            via1 $gx $py h
             set key $net/$sign
             if {![info exists gatefar($key)] || $gx > $gatefar($key)} { set gatefar($key) $gx }
             set gatey($key) $py
@@ -183,9 +190,9 @@ proc resistor {length first last} {
                 [expr {$x + 0.125}] [expr {$center + $side * $end + 0.15}]
         }
     }
-    via1 [expr {$left + 2.0}] [expr {$center - $end}]
+    via1 [expr {$left + 2.0}] [expr {$center - $end}] v
     bus $first [expr {$center - $end}] [expr {$left + 2.2}]
-    via1 $x [expr {$center + $end}]
+    via1 $x [expr {$center + $end}] v
     bus $last [expr {$center + $end}] [expr {$x + 0.2}]
     set y [expr {$y + $length + 9.0}]
 }
