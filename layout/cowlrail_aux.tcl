@@ -1,5 +1,5 @@
-# Magic coordinates are internal units of 5 nm; everything below is in um.
-proc unit {value} { return [expr {int(round($value * 200.0))}] }
+# SHAPES
+proc unit {value} { return [expr {int(round($value * 200.0))}] } ;# um to Magic's 5 nm unit
 
 proc rect {layer x1 y1 x2 y2} {
     box values [unit $x1] [unit $y1] [unit $x2] [unit $y2]
@@ -14,6 +14,7 @@ proc via1 {x y run} {
     rect metal1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+
 proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 
 # TRUNKS
@@ -34,6 +35,8 @@ proc bus {net y x2} {
     via2 $trunk($net) $y
 }
 
+# The device generators change the snap setting, so it is set back to
+# internal units after every call.
 snap internal
 load cowlrail_aux -silent
 box values 0 0 0 0
@@ -43,6 +46,8 @@ box values 0 0 0 0
 # left to right as nets, gates finger by finger as net, net/bottom or DUMMY.
 set y 2.0
 
+# Pad, ring and outline offsets are those the kit's generator draws for its
+# 5 V devices with a guard ring.
 proc row {type w l nf strips gates} {
     global y left
     if {$type eq "n"} {
