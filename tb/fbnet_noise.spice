@@ -24,7 +24,16 @@ wrdata fbnet_noise.txt
 + onoise_r.xfbnet.xr2b.x0.rbody onoise_r.xfbnet.xr2b.x0.rhead
 + onoise_r.xfbnet.xr2c.x0.rbody onoise_r.xfbnet.xr2c.x0.rhead
 + onoise_r.xfbnet.xr2d.x0.rbody onoise_r.xfbnet.xr2d.x0.rhead
-+ onoise_r.xfbnet.xr3.x0.rbody onoise_r.xfbnet.xr3.x0.rhead
++ onoise_r.xfbnet.xr3a.x0.rbody onoise_r.xfbnet.xr3a.x0.rhead
++ onoise_r.xfbnet.xr3b.x0.rbody onoise_r.xfbnet.xr3b.x0.rhead
++ onoise_r.xfbnet.xr3c.x0.rbody onoise_r.xfbnet.xr3c.x0.rhead
++ onoise_r.xfbnet.xr3d.x0.rbody onoise_r.xfbnet.xr3d.x0.rhead
++ onoise_r.xfbnet.xr3e.x0.rbody onoise_r.xfbnet.xr3e.x0.rhead
++ onoise_r.xfbnet.xr3f.x0.rbody onoise_r.xfbnet.xr3f.x0.rhead
++ onoise_r.xfbnet.xr3g.x0.rbody onoise_r.xfbnet.xr3g.x0.rhead
++ onoise_r.xfbnet.xr3h.x0.rbody onoise_r.xfbnet.xr3h.x0.rhead
++ onoise_r.xfbnet.xr3i.x0.rbody onoise_r.xfbnet.xr3i.x0.rhead
++ onoise_r.xfbnet.xr3j.x0.rbody onoise_r.xfbnet.xr3j.x0.rhead
 + onoise.m.xfbnet.xmsw.msky130_fd_pr__nfet_05v0_nvt
 + onoise_spectrum
 .endc

@@ -62,11 +62,12 @@ mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l16 lab=DIV4}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=CB model=cap_mim_m3_1 W=49.85 L=49.85 MF=30 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -180 0 0 {name=l19 lab=VOUT}
-C {devices/lab_pin.sym} 200 -120 0 0 {name=l20 lab=X}
-T {C_B 150 pF: beta_div reaches 1 near 16 kHz
-sets the divider noise to about sqrt(1.5 kT/C_B)} 220 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=83 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -180 0 0 {name=l19 lab=X}
+C {devices/lab_pin.sym} 200 -120 0 0 {name=l20 lab=VOUT}
+T {C_B 151 pF, 83 units of 1.82 pF: beta_div reaches 1 near 16 kHz
+sets the divider noise to about sqrt(1.5 kT/C_B)
+Bottom plate on VOUT, so its substrate load stays off X} 220 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 -150 0 0 {name=MSW
 L=0.9
 W=80
@@ -88,20 +89,93 @@ C {devices/lab_pin.sym} 440 -150 0 1 {name=l24 lab=VSS}
 T {Range switch across R1, on for 1.2 V only
 Native device, W 80 um: Ron under 200 Ohm at VIN 2.0 V, ss, -40 C
 It never conducts on the 1.8 V range, so its false noise stays out} 480 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=R3
-L=3995
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=R3A
+L=399.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l25 lab=FBO}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l26 lab=N}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l27 lab=VSS}
-T {R3 4 MOhm: A_fb zero near 200 Hz with C3 + C4} 220 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 0 {name=C3 model=cap_mim_m3_1 W=49.85 L=49.85 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l28 lab=FBO}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l29 lab=N}
-T {C3 40 pF, eight 5 pF units: A_fb pole near 1 kHz} 440 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 250 0 0 {name=C4 model=cap_mim_m3_1 W=49.85 L=49.85 MF=32 spiceprefix=X}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l100 lab=FBO}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l101 lab=R3N1}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 200 0 0 {name=R3B
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l103 lab=R3N1}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l104 lab=R3N2}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 300 0 0 {name=R3C
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 270 0 0 {name=l106 lab=R3N2}
+C {devices/lab_pin.sym} 200 330 0 0 {name=l107 lab=R3N3}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 400 0 0 {name=R3D
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l109 lab=R3N3}
+C {devices/lab_pin.sym} 200 430 0 0 {name=l110 lab=R3N4}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 500 0 0 {name=R3E
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l112 lab=R3N4}
+C {devices/lab_pin.sym} 200 530 0 0 {name=l113 lab=R3N5}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 600 0 0 {name=R3F
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 570 0 0 {name=l115 lab=R3N5}
+C {devices/lab_pin.sym} 200 630 0 0 {name=l116 lab=R3N6}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l117 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 700 0 0 {name=R3G
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l118 lab=R3N6}
+C {devices/lab_pin.sym} 200 730 0 0 {name=l119 lab=R3N7}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 800 0 0 {name=R3H
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l121 lab=R3N7}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l122 lab=R3N8}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 900 0 0 {name=R3I
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l124 lab=R3N8}
+C {devices/lab_pin.sym} 200 930 0 0 {name=l125 lab=R3N9}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=R3J
+L=399.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 970 0 0 {name=l127 lab=R3N9}
+C {devices/lab_pin.sym} 200 1030 0 0 {name=l128 lab=N}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l129 lab=VSS}
+T {R3 4.4 MOhm, ten 399.5 um units: A_fb zero near 200 Hz with C3 + C4} 220 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 100 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l28 lab=N}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l29 lab=FBO}
+T {C3 40 pF, 22 units of 1.82 pF: A_fb pole near 1 kHz
+Top plates of C3 and C4 on N, so no bottom-plate load moves A_fb} 440 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 250 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=88 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l30 lab=N}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l31 lab=VSS}
-T {C4 160 pF, 32 units: A_fb = 1 + C4/C3 = 5 above 1 kHz} 440 240 0 0 0.2 0.2 {}
+T {C4 160 pF, 88 units: A_fb = 1 + C4/C3 = 5 above 1 kHz} 440 240 0 0 0.2 0.2 {}
