@@ -2,9 +2,12 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists typical check rangestep-corners range12-noise-check clean
+LAYOUTS := build/layout/cowlrail_fbnet.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout plots typical check rangestep-corners range12-noise-check clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -14,8 +17,22 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-build/spice:
+build/spice build/layout:
 	mkdir -p $@
+
+# LAYOUT
+# Magic keeps running after a script error, so a missing GDS is the failure test
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { grep -i error build/layout/$*.log; echo "$@: Magic wrote no GDS"; exit 1; }
+
+plots: doc/cowlrail_fbnet.png
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 clean:
 	rm -rf build
@@ -31,7 +48,7 @@ rangestep-corners: netlists
 	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
 
 # 1.2 V range noise with the switch, and in a copy with the switch as its Ron
-range12-noise-check: netlists
+range12-noise-check: netlists layout
 	rm -rf build/range12 && mkdir -p build/range12
 	rsync -a --exclude build --exclude .git ./ build/range12/
 	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
@@ -41,7 +58,7 @@ range12-noise-check: netlists
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists
+check: netlists layout
 	@status=0; \
 	tclsh tests/run.tcl > build/tests.log 2>&1 || status=1; \
 	cat build/tests.log; \

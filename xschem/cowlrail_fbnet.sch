@@ -62,10 +62,10 @@ mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l16 lab=DIV4}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=83 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=82 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -180 0 0 {name=l19 lab=X}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l20 lab=VOUT}
-T {C_B 151 pF, 83 units of 1.82 pF: beta_div reaches 1 near 16 kHz
+T {C_B 149 pF, 82 units of 1.82 pF: beta_div reaches 1 near 16 kHz
 sets the divider noise to about sqrt(1.5 kT/C_B)
 Bottom plate on VOUT, so its substrate load stays off X} 220 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 420 -150 0 0 {name=MSW
