@@ -2,18 +2,80 @@
 
 source [file join [file dirname [info script]] noise_integrate.tcl]
 
+# Names of the value columns from the header that ngspice writes under
+# wr_vecnames, or an empty list when the first row is numeric
+proc vector_names {text} {
+    foreach line [split $text \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} {
+            continue
+        }
+        if {[string is double -strict [lindex $tokens 0]]} {
+            return {}
+        }
+        set names {}
+        foreach {frequency name} $tokens {
+            lappend names $name
+        }
+        return $names
+    }
+    return {}
+}
+
+# A group is NAME=COLUMN,COLUMN or, on a file with a header, NAME=PATTERN,PATTERN
+# with glob patterns on the vector names. Patterns keep the figures independent
+# of device numbering, which changes in an extracted netlist.
 proc contributions {path groups} {
-    set figures {}
-    foreach group $groups {
-        if {![regexp {^(\w+)=([0-9]+(,[0-9]+)*)$} $group -> name columns]} {
-            error "group \"$group\" is not NAME=COLUMN,COLUMN"
+    set names {}
+    if {[file isfile $path] && [file readable $path]} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set names [vector_names $text]
+    }
+    set spectrum $path
+    if {[llength $names]} {
+        regsub {^\s*\S[^\n]*\n} $text {} body
+        set channel [file tempfile spectrum]
+        puts -nonewline $channel $body
+        close $channel
+    }
+
+    try {
+        set figures {}
+        foreach group $groups {
+            if {![regexp {^(\w+)=([^=\s]+)$} $group -> name selection]} {
+                error "group \"$group\" is not NAME=COLUMN,COLUMN or NAME=PATTERN"
+            }
+            if {[regexp {^[0-9]+(,[0-9]+)*$} $selection]} {
+                set columns [split $selection ,]
+            } elseif {[llength $names] == 0} {
+                error "group \"$group\" names vectors, but $path has no header"
+            } else {
+                set columns {}
+                foreach pattern [split $selection ,] {
+                    set found [lsearch -all -glob $names $pattern]
+                    if {[llength $found] == 0} {
+                        error "no vector in $path matches \"$pattern\""
+                    }
+                    foreach index $found {
+                        if {[lsearch $columns [expr {$index + 1}]] < 0} {
+                            lappend columns [expr {$index + 1}]
+                        }
+                    }
+                }
+            }
+            set power 0.0
+            foreach column $columns {
+                set rms [noise::integrate [noise::read_spectrum $spectrum $column] 10 1e5]
+                set power [expr {$power + $rms*$rms}]
+            }
+            lappend figures $name [expr {sqrt($power)}]
         }
-        set power 0.0
-        foreach column [split $columns ,] {
-            set rms [noise::integrate [noise::read_spectrum $path $column] 10 1e5]
-            set power [expr {$power + $rms*$rms}]
+    } finally {
+        if {$spectrum ne $path} {
+            file delete $spectrum
         }
-        lappend figures $name [expr {sqrt($power)}]
     }
     return $figures
 }

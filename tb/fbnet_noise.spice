@@ -17,24 +17,9 @@ echo "ibias_ua = $&ibias_ua"
 
 noise v(fbo) vout dec 20 10 100k 1
 setplot noise1
-wrdata fbnet_noise.txt
-+ onoise_r.xfbnet.xr1a.x0.rbody onoise_r.xfbnet.xr1a.x0.rhead
-+ onoise_r.xfbnet.xr1b.x0.rbody onoise_r.xfbnet.xr1b.x0.rhead
-+ onoise_r.xfbnet.xr2a.x0.rbody onoise_r.xfbnet.xr2a.x0.rhead
-+ onoise_r.xfbnet.xr2b.x0.rbody onoise_r.xfbnet.xr2b.x0.rhead
-+ onoise_r.xfbnet.xr2c.x0.rbody onoise_r.xfbnet.xr2c.x0.rhead
-+ onoise_r.xfbnet.xr2d.x0.rbody onoise_r.xfbnet.xr2d.x0.rhead
-+ onoise_r.xfbnet.xr3a.x0.rbody onoise_r.xfbnet.xr3a.x0.rhead
-+ onoise_r.xfbnet.xr3b.x0.rbody onoise_r.xfbnet.xr3b.x0.rhead
-+ onoise_r.xfbnet.xr3c.x0.rbody onoise_r.xfbnet.xr3c.x0.rhead
-+ onoise_r.xfbnet.xr3d.x0.rbody onoise_r.xfbnet.xr3d.x0.rhead
-+ onoise_r.xfbnet.xr3e.x0.rbody onoise_r.xfbnet.xr3e.x0.rhead
-+ onoise_r.xfbnet.xr3f.x0.rbody onoise_r.xfbnet.xr3f.x0.rhead
-+ onoise_r.xfbnet.xr3g.x0.rbody onoise_r.xfbnet.xr3g.x0.rhead
-+ onoise_r.xfbnet.xr3h.x0.rbody onoise_r.xfbnet.xr3h.x0.rhead
-+ onoise_r.xfbnet.xr3i.x0.rbody onoise_r.xfbnet.xr3i.x0.rhead
-+ onoise_r.xfbnet.xr3j.x0.rbody onoise_r.xfbnet.xr3j.x0.rhead
-+ onoise.m.xfbnet.xmsw.msky130_fd_pr__nfet_05v0_nvt
-+ onoise_spectrum
+* Every vector goes out under its name, because the extracted netlist numbers
+* its devices afresh and the post step selects them by pattern
+set wr_vecnames
+wrdata fbnet_noise.txt all
 .endc
 .end

@@ -48,7 +48,32 @@ test contributions-3 {relative name is read in the run folder} -body {
     list $code [near [figure $output total] [expr {20e-3*$band}]]
 } -result {0 1}
 
+# VECTOR NAMES
+set named [file join $root tests cases noise_post named fbnet_noise.txt]
+
+test contributions-8 {patterns pick columns by vector name} -body {
+    lassign [run $named resistors=onoise_r.xfbnet.*.rbody,onoise_r.xfbnet.*.rhead \
+        switch=onoise.m.xfbnet.*nfet_05v0_nvt total=onoise_spectrum] code output
+    list $code [near [figure $output resistors] [expr {5e-3*$band}]] \
+        [near [figure $output switch] [expr {1e-3*$band}]] \
+        [near [figure $output total] [expr {20e-3*$band}]]
+} -result {0 1 1 1}
+
+test contributions-9 {columns still count from the first after a header} -body {
+    lassign [run $named first=1 last=5] code output
+    list $code [near [figure $output first] [expr {3e-3*$band}]] \
+        [near [figure $output last] [expr {20e-3*$band}]]
+} -result {0 1 1}
+
 # BAD INPUTS
+test contributions-10 {pattern that matches no vector fails} -body {
+    run $named switch=onoise.m.xfbnet.*pfet_g5v0d10v5
+} -match regexp -result {^1 .*no vector}
+
+test contributions-11 {pattern on a file without a header fails} -body {
+    run [file join $cases noise_vout.txt] total=onoise_spectrum
+} -match regexp -result {^1 .*no header}
+
 test contributions-4 {missing file fails} -body {
     run [file join $cases absent.txt] total=1
 } -match regexp -result {^1 .*no such file|^1 .*absent}

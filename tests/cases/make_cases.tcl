@@ -173,3 +173,11 @@ noise_bench_case swapped $bench_grid {30e-9 40e-9} {20e-9 3e-9 4e-9}
 write_case noise_post/missing/noise_vout.txt [rows $bench_grid {*}[white_laws {20e-9 3e-9 4e-9}]]
 write_case noise_post/garbled/noise_vout.txt [rows $bench_grid {*}[white_laws {20e-9 3e-9 4e-9}]]
 write_case noise_post/garbled/noise_ref.txt " 1.00000000e+01  3.00000000e-08  1.00000000e+01  4.00000000e-08 \n 1.00000000e+03  3.00000000e-08  1.00000000e+03  4.0e-08x \n 1.00000000e+05  3.00000000e-08  1.00000000e+05  4.00000000e-08 \n"
+
+# A wr_vecnames header over white densities, as the network bench writes it
+set names {onoise_r.xfbnet.x3.x0.rbody onoise_r.xfbnet.x3.x0.rbody_thermal onoise_r.xfbnet.x5.x0.rhead onoise.m.xfbnet.x14.msky130_fd_pr__nfet_05v0_nvt onoise_spectrum}
+set header ""
+foreach name $names {
+    append header [format " %-15s %-15s" frequency $name]
+}
+write_case noise_post/named/fbnet_noise.txt "$header\n[rows $bench_grid {*}[white_laws {3e-9 3e-9 4e-9 1e-9 20e-9}]]"
