@@ -44,8 +44,9 @@ set nets {VOUT X FBO N VSS}
 array set top_net {CB X C3 N C4 N}
 array set bottom_net {CB VOUT C3 FBO C4 VSS}
 
-# C3 takes rows 3 and 8, mirrored about the middle of the core, so C3 and C4
-# share their centroid
+# C_B surrounds a core of 11 x 10 units, so every core unit has a neighbour on
+# each side. C3 takes core rows 3 and 8, mirrored about the middle, so C3 and
+# C4 share their centroid.
 proc unit_of {column row} {
     if {$column < 2 || $column > 12 || $row < 1 || $row > 10} {return CB}
     if {$row == 3 || $row == 8} {return C3}
