@@ -21,7 +21,7 @@ build/spice build/layout:
 	mkdir -p $@
 
 # LAYOUT
-# Magic keeps running after a script error, so a missing GDS is the failure test
+# Magic exits with status 0 even when its script fails, so a missing GDS is the test
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl | build/layout
