@@ -8,7 +8,11 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout typical check rangestep-corners range12-noise-check crossings clean
+LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds
+PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists layout plots typical check rangestep-corners range12-noise-check crossings clean
 
 all: netlists layout
 
@@ -21,20 +25,22 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
 
-build/spice:
+build/spice build/layout:
 	mkdir -p $@
 
-# LAYOUT: each drawn leaf from its Magic script
-LAYOUTS := build/layout/cowlrail_aux.gds
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
+# LAYOUT
+# Magic exits with status 0 even when its script fails, so a missing GDS is the test
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
+build/layout/%.gds: layout/%.tcl | build/layout
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
-	@test -s $@ || { cat build/layout/$*.log; echo "$@: not written"; exit 1; }
+	@test -s $@ || { grep -i error build/layout/$*.log; echo "$@: Magic wrote no GDS"; exit 1; }
+
+plots: $(PLOTS)
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 clean:
 	rm -rf build
