@@ -28,10 +28,11 @@ meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
 
 * Where the supply error enters: the auxiliary amplifier (FB against X) and
-* the error amplifier (FB against REF), each over VIN at 10 Hz
+* the error amplifier (FB against REF), each over VIN
 let aux_error = -20*log10(mag((v(xdut.fb) - v(xdut.xcore.x))/v(vin)))
 let ea_error = -20*log10(mag((v(xdut.fb) - v(ref))/v(vin)))
 meas ac aux_error_10hz_db find aux_error at=10
 meas ac ea_error_10hz_db find ea_error at=10
+meas ac ea_error_1k_db find ea_error at=1k
 .endc
 .end

@@ -46,8 +46,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 650 0 0 {name=CF model=cap_mim_m3_1 W=30 L=3
 T {6 x 30 um x 30 um, about 11 pF} 90 630 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M0
 L=4
-W=180
-nf=18
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,13 +58,13 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {3 x MB: 6 uA tail, weak inversion for 0.1 V saturation at ss, -40 C} 990 -20 0 0 0.25 0.25 {}
+T {4 x MB: 8 uA tail, gm1 up a third for the white noise} 990 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 150 0 0 {name=R0
-L=19.5
+L=14.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {L 19.5 um, 20 kOhm: degeneration cuts the tail noise} 690 130 0 0 0.25 0.25 {}
+T {L 14.6 um, 15 kOhm: RB1 to RB3 over 4, 0.12 V at 8 uA} 690 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -400 0 0 {name=M1
 L=4
 W=160
@@ -97,7 +97,7 @@ spiceprefix=X
 T {matched to M1} 1890 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -700 0 0 {name=M3
 L=6
-W=9.5
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,10 +109,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W/L 9.5/6: gm/Id near 6 gives a mid-band gain gm1/(2 gm3) of 1.6} 990 -720 0 0 0.25 0.25 {}
+T {W/L 16/6 at 4 uA: M5 over M3 is 7.5} 990 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -700 0 0 {name=M5
 L=6
-W=95
+W=120
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {10 x M3, 30 uA: 1/gm5 below 6 kOhm} 90 -720 0 0 0.25 0.25 {}
+T {7.5 x M3, 30 uA: W/L 20 for 1/gm5 below 5.6 kOhm} 90 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -850 0 0 {name=RX
 L=3200
 model=res_high_po_0p35
@@ -135,22 +135,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -850 0 0 {name=CC model=cap_mim_m3_1 W=30
 T {22 x 30 um x 30 um, about 41 pF} -310 -870 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=M4
 L=6
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W/L 8/6: low gm keeps its noise down, Vsg below 1.55 V at ss, -40 C} 1890 -720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -700 0 0 {name=M6
-L=6
-W=16
+W=10.66
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,10 +147,25 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {2 x M4, 6 uA} 2790 -720 0 0 0.25 0.25 {}
+T {W/L 10.66/6 at 4 uA: the density of the former 8/6, Vsg below 1.55 V at ss, -40 C} 1890 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -700 0 0 {name=M6
+L=6
+W=16
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {1.5 x M4 by fingers, 6 uA} 2790 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -300 0 0 {name=M7
 L=16
-W=24
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,10 +177,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {W/L 24/16: gm/Id near 6.5 and area for flicker noise} 2790 -320 0 0 0.25 0.25 {}
+T {W/L 12/16: low gm, since M7 and M8 set a third of the white noise} 2790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 -300 0 0 {name=M8
 L=16
-W=120
+W=60
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {5 x M7: sinks the 30 uA of M5, L 16 um for output resistance} 3690 -320 0 0 0.25 0.25 {}
+T {5 x M7: sinks the 30 uA of M5} 3690 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -800 -900 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -800 -880 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -800 -860 0 0 {name=p3 lab=INP}
@@ -232,11 +232,11 @@ C {devices/lab_pin.sym} 1820 -430 0 1 {name=l30 lab=db}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l32 lab=INN}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 920 -670 0 1 {name=l34 lab=da}
+C {devices/lab_pin.sym} 920 -670 0 1 {name=l34 lab=m3d}
 C {devices/lab_pin.sym} 920 -730 0 1 {name=l35 lab=VIN}
 C {devices/lab_pin.sym} 880 -700 0 0 {name=l36 lab=da}
 C {devices/lab_pin.sym} 920 -700 0 1 {name=l37 lab=VIN}
-C {devices/lab_pin.sym} 20 -670 0 1 {name=l38 lab=OUT}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l38 lab=m5d}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l39 lab=VIN}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l40 lab=g5}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l41 lab=VIN}
@@ -245,22 +245,138 @@ C {devices/lab_pin.sym} 0 -820 0 1 {name=l43 lab=g5}
 C {devices/lab_pin.sym} -20 -850 0 0 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} -400 -880 0 1 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} -400 -820 0 1 {name=l46 lab=g5}
-C {devices/lab_pin.sym} 1820 -670 0 1 {name=l47 lab=db}
+C {devices/lab_pin.sym} 1820 -670 0 1 {name=l47 lab=m4d}
 C {devices/lab_pin.sym} 1820 -730 0 1 {name=l48 lab=VIN}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l49 lab=db}
 C {devices/lab_pin.sym} 1820 -700 0 1 {name=l50 lab=VIN}
-C {devices/lab_pin.sym} 2720 -670 0 1 {name=l51 lab=dc}
+C {devices/lab_pin.sym} 2720 -670 0 1 {name=l51 lab=m6d}
 C {devices/lab_pin.sym} 2720 -730 0 1 {name=l52 lab=VIN}
 C {devices/lab_pin.sym} 2680 -700 0 0 {name=l53 lab=db}
 C {devices/lab_pin.sym} 2720 -700 0 1 {name=l54 lab=VIN}
-C {devices/lab_pin.sym} 2720 -330 0 1 {name=l55 lab=dc}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l55 lab=m7d}
 C {devices/lab_pin.sym} 2720 -270 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 2680 -300 0 0 {name=l57 lab=dc}
 C {devices/lab_pin.sym} 2720 -300 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 3620 -330 0 1 {name=l59 lab=OUT}
+C {devices/lab_pin.sym} 3620 -330 0 1 {name=l59 lab=m8d}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 3580 -300 0 0 {name=l61 lab=dc}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l62 lab=VSS}
+T {CASCODES} 0 -1300 0 0 0.5 0.5 {}
+T {Each cascode shares the gate of the device below it and sits in its own n-well or on a native channel, so the lower device keeps about 0.4 V.} 0 -1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 -550 0 0 {name=M3C
+L=1
+W=64
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {M5C over 7.5, so M3 and M5 see the same drain voltage} 540 -570 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 470 -520 0 1 {name=l501 lab=da}
+C {devices/lab_pin.sym} 470 -580 0 1 {name=l502 lab=m3d}
+C {devices/lab_pin.sym} 430 -550 0 0 {name=l503 lab=da}
+C {devices/lab_pin.sym} 470 -550 0 1 {name=l504 lab=m3d}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -550 0 0 {name=M5C
+L=1
+W=480
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 480/1: Vsg 0.35 V below M5, keeps M5 in saturation at ff, 125 C} 90 -570 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 20 -520 0 1 {name=l505 lab=OUT}
+C {devices/lab_pin.sym} 20 -580 0 1 {name=l506 lab=m5d}
+C {devices/lab_pin.sym} -20 -550 0 0 {name=l507 lab=g5}
+C {devices/lab_pin.sym} 20 -550 0 1 {name=l508 lab=m5d}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1350 -550 0 0 {name=M4C
+L=1
+W=64
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {matched to M6C by fingers} 1440 -570 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1370 -520 0 1 {name=l509 lab=db}
+C {devices/lab_pin.sym} 1370 -580 0 1 {name=l510 lab=m4d}
+C {devices/lab_pin.sym} 1330 -550 0 0 {name=l511 lab=db}
+C {devices/lab_pin.sym} 1370 -550 0 1 {name=l512 lab=m4d}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 -550 0 0 {name=M6C
+L=1
+W=96
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 96/1: holds the drain of M6 against VIN, the largest supply term} 2340 -570 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2270 -520 0 1 {name=l513 lab=dc}
+C {devices/lab_pin.sym} 2270 -580 0 1 {name=l514 lab=m6d}
+C {devices/lab_pin.sym} 2230 -550 0 0 {name=l515 lab=db}
+C {devices/lab_pin.sym} 2270 -550 0 1 {name=l516 lab=m6d}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 3150 -450 0 0 {name=M7C
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+T {native, matched to M8C} 3240 -470 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3170 -480 0 1 {name=l517 lab=dc}
+C {devices/lab_pin.sym} 3170 -420 0 1 {name=l518 lab=m7d}
+C {devices/lab_pin.sym} 3130 -450 0 0 {name=l519 lab=dc}
+C {devices/lab_pin.sym} 3170 -450 0 1 {name=l520 lab=VSS}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 4050 -450 0 0 {name=M8C
+L=2
+W=120
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+T {native W/L 120/2: about 0.2 V of Vgs leaves M8 0.8 V of drain voltage} 4140 -470 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 4070 -480 0 1 {name=l521 lab=OUT}
+C {devices/lab_pin.sym} 4070 -420 0 1 {name=l522 lab=m8d}
+C {devices/lab_pin.sym} 4030 -450 0 0 {name=l523 lab=dc}
+C {devices/lab_pin.sym} 4070 -450 0 1 {name=l524 lab=VSS}
 T {DROOP PULL-DOWN} 0 850 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MS1
 L=4
