@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 20 -450 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l8 lab=VPG}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -600 0 0 {name=M4A
 L=4
-W=1
-nf=1
-mult=2
+W=2
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -68,12 +68,12 @@ C {devices/lab_pin.sym} 720 -630 0 1 {name=l9 lab=VIN}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l10 lab=m4_c}
 C {devices/lab_pin.sym} 720 -600 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l12 lab=VPG}
-T {2 units: 1 uA into M1, the 2:1 ratio raises the ln term to ln 16} 810 -620 0 0 0.2 0.2 {}
+T {2 fingers: 1 uA into M1, the 2:1 ratio raises the ln term to ln 16} 810 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -450 0 0 {name=M4B
 L=4
-W=4
-nf=1
-mult=2
+W=8
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -89,9 +89,9 @@ C {devices/lab_pin.sym} 720 -450 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l16 lab=VPG}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -600 0 0 {name=M5A
 L=4
-W=1
-nf=1
-mult=4
+W=4
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -105,12 +105,12 @@ C {devices/lab_pin.sym} 1420 -630 0 1 {name=l17 lab=VIN}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l18 lab=m5_c}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l19 lab=VIN}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l20 lab=VPG}
-T {4 units: 2.0 uA into the error amplifier} 1510 -620 0 0 0.2 0.2 {}
+T {4 fingers: 2.0 uA into the error amplifier} 1510 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -450 0 0 {name=M5B
 L=4
-W=4
-nf=1
-mult=4
+W=16
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,9 +126,9 @@ C {devices/lab_pin.sym} 1420 -450 0 1 {name=l23 lab=VIN}
 C {devices/lab_pin.sym} 1380 -450 0 0 {name=l24 lab=VPG}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -600 0 0 {name=M6A
 L=4
-W=1
-nf=1
-mult=4
+W=4
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 2120 -630 0 1 {name=l25 lab=VIN}
 C {devices/lab_pin.sym} 2120 -570 0 1 {name=l26 lab=m6_c}
 C {devices/lab_pin.sym} 2120 -600 0 1 {name=l27 lab=VIN}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=l28 lab=VPG}
-T {4 units: 2.0 uA into the auxiliary amplifier} 2210 -620 0 0 0.2 0.2 {}
+T {4 fingers: 2.0 uA into the auxiliary amplifier} 2210 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -450 0 0 {name=M6B
 L=4
-W=4
-nf=1
-mult=4
+W=16
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -200,9 +200,9 @@ C {devices/lab_pin.sym} 2820 -450 0 1 {name=l39 lab=VIN}
 C {devices/lab_pin.sym} 2780 -450 0 0 {name=l40 lab=VPG}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -150 0 0 {name=M1
 L=2
-W=10
-nf=1
-mult=5
+W=50
+nf=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -216,12 +216,12 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l41 lab=VNG}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l44 lab=VNG}
-T {W/L 10/2 x5, diode: weak inversion at 1 uA (Vgs 0.72 V at tt)} 110 -170 0 0 0.2 0.2 {}
+T {5 fingers of W/L 10/2, diode: weak inversion at 1 uA (Vgs 0.72 V at tt)} 110 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -150 0 0 {name=M2
 L=2
-W=10
-nf=1
-mult=40
+W=400
+nf=40
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 720 -180 0 1 {name=l45 lab=VPG}
 C {devices/lab_pin.sym} 720 -120 0 1 {name=l46 lab=NS}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 680 -150 0 0 {name=l48 lab=VNG}
-T {x40 of the M1 unit at half the current: K = 8
+T {40 fingers of the M1 unit at half the current: K = 8
 L 2 um holds DIBL to a 1.2 %/V drain slope} 810 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 30 0 0 {name=R1
 W=0.69
@@ -249,9 +249,9 @@ C {devices/lab_pin.sym} 700 30 0 0 {name=l51 lab=VSS}
 T {W 0.69 um, L 455 um, 215 kOhm: 107 mV (n Vt ln 16) across it gives 0.5 uA at tt} 830 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -150 0 0 {name=M8
 L=2
-W=10
-nf=1
-mult=20
+W=200
+nf=20
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1420 -180 0 1 {name=l52 lab=ISINK}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l55 lab=VNG}
-T {x20 of the M1 unit: 4 uA bleed from VOUT, drain only sinks} 1510 -170 0 0 0.2 0.2 {}
+T {20 fingers of the M1 unit: 4 uA bleed from VOUT, drain only sinks} 1510 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -150 0 0 {name=M9
 L=2
 W=10
@@ -489,9 +489,9 @@ C {devices/lab_pin.sym} 3620 470 0 1 {name=l102 lab=VIN}
 C {devices/lab_pin.sym} 3580 470 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5000 -300 0 0 {name=M21
 L=2
-W=10
-nf=1
-mult=5
+W=50
+nf=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -505,7 +505,7 @@ C {devices/lab_pin.sym} 5020 -330 0 1 {name=l104 lab=X}
 C {devices/lab_pin.sym} 5020 -270 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 5020 -300 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 4980 -300 0 0 {name=l107 lab=VNG}
-T {x5 of the M1 unit: sinks 1 uA once the core runs,
+T {5 fingers of the M1 unit: sinks 1 uA once the core runs,
 which holds X at a few mV against the stack} 5110 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5000 -50 0 0 {name=M22
 L=2
