@@ -199,6 +199,7 @@ C {devices/ipin.sym} -800 -860 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -800 -840 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -800 -820 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -800 -800 0 0 {name=p6 lab=IBIAS}
+C {devices/ipin.sym} -800 -780 0 0 {name=p7 lab=HOLD}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=sb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IBIAS}
@@ -680,3 +681,22 @@ C {devices/lab_pin.sym} 5420 1370 0 1 {name=l165 lab=OUT}
 C {devices/lab_pin.sym} 5420 1430 0 1 {name=l166 lab=VSS}
 C {devices/lab_pin.sym} 5380 1400 0 0 {name=l167 lab=pull}
 C {devices/lab_pin.sym} 5420 1400 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 1400 0 0 {name=MG
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 4/1: holds pull near VSS against MK2 while HOLD is high, so MPD stays off until the soft start is done} 6390 1380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6320 1370 0 1 {name=l900 lab=pull}
+C {devices/lab_pin.sym} 6320 1430 0 1 {name=l901 lab=VSS}
+C {devices/lab_pin.sym} 6280 1400 0 0 {name=l902 lab=HOLD}
+C {devices/lab_pin.sym} 6320 1400 0 1 {name=l903 lab=VSS}
