@@ -13,7 +13,7 @@ xpass VIN GATE VOUT cowlrail_pass
 xea VIN VSS FBEA REFSS GATE IBEA HOLD cowlrail_ea
 xaux VIN VSS X N FBO IBAUX cowlrail_aux
 xfbnet VOUT X FBO N RANGEB VSS cowlrail_fbnet
-xbias VIN VSS RANGE IBEA IBAUX VOUT RANGEB REF REFSS HOLD FBI X FBEA cowlrail_bias
+xbias VIN VSS RANGE IBEA IBAUX VOUT RANGEB REF REFSS HOLD FBI X FBEA GATE cowlrail_bias
 cwgate GATE VSS 80f
 cwibea IBEA VSS 50f
 cwibaux IBAUX VSS 50f

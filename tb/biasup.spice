@@ -1,7 +1,7 @@
 biasup
 
 * BIAS UNDER TEST
-xbias vin 0 range ibea ibaux isink rangeb ref refss hold ref ref fbea cowlrail_bias
+xbias vin 0 range ibea ibaux isink rangeb ref refss hold ref ref fbea gate_unused cowlrail_bias
 vref ref 0 1.2
 
 * SUPPLY RAMP AND RANGE DRIVE

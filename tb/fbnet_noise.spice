@@ -4,7 +4,7 @@ cowlrail feedback network noise on the 1.8 V range
 vsup vin 0 {vdd}
 vout vout 0 dc 1.8 ac 1
 vrange range 0 1.8
-xbias vin 0 range ibea ibaux vout rangeb ref refss hold fbo x fbea cowlrail_bias
+xbias vin 0 range ibea ibaux vout rangeb ref refss hold fbo x fbea gate_unused cowlrail_bias
 vref ref 0 1.2
 xaux vin 0 x n fbo ibaux cowlrail_aux
 xfbnet vout x fbo n rangeb 0 cowlrail_fbnet

@@ -18,6 +18,7 @@ C {devices/opin.sym} -280 -620 0 0 {name=p10 lab=HOLD}
 C {devices/ipin.sym} -280 -600 0 0 {name=p11 lab=FB}
 C {devices/ipin.sym} -280 -580 0 0 {name=p12 lab=FBDIV}
 C {devices/opin.sym} -280 -560 0 0 {name=p13 lab=FBEA}
+C {devices/iopin.sym} -280 -540 0 0 {name=p14 lab=GATE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M3A
 L=4
 W=1
@@ -864,3 +865,42 @@ C {devices/lab_pin.sym} 10020 -380 0 1 {name=l490 lab=FBDIV}
 C {devices/lab_pin.sym} 10020 -320 0 1 {name=l491 lab=FBEA}
 C {devices/lab_pin.sym} 9980 -350 0 0 {name=l492 lab=HOLD}
 C {devices/lab_pin.sym} 10020 -350 0 1 {name=l493 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11000 -600 0 0 {name=MPU1
+L=4
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {32 x the M3A unit: some 16 uA} 11090 -620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 11020 -630 0 1 {name=l500 lab=VIN}
+C {devices/lab_pin.sym} 11020 -570 0 1 {name=l501 lab=pu1}
+C {devices/lab_pin.sym} 10980 -600 0 0 {name=l502 lab=VPG}
+C {devices/lab_pin.sym} 11020 -600 0 1 {name=l503 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11000 -450 0 0 {name=MPU2
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 4/1: during the soft start a fixed pull-up on GATE, so the EA wakes with its tail
+already running and turns GATE back at once when the output catches up} 11090 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 11020 -480 0 1 {name=l510 lab=pu1}
+C {devices/lab_pin.sym} 11020 -420 0 1 {name=l511 lab=GATE}
+C {devices/lab_pin.sym} 10980 -450 0 0 {name=l512 lab=HOLDB}
+C {devices/lab_pin.sym} 11020 -450 0 1 {name=l513 lab=VIN}

@@ -24,6 +24,7 @@ L 7 70 80 90 80 {}
 L 7 -90 90 -70 90 {}
 L 7 -90 110 -70 110 {}
 L 7 70 100 90 100 {}
+L 7 -90 -20 -70 -20 {}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=VIN dir=inout}
 B 5 -92.5 37.5 -87.5 42.5 {name=VSS dir=inout}
 B 5 -92.5 -2.5 -87.5 2.5 {name=RANGE dir=in}
@@ -37,6 +38,7 @@ B 5 87.5 77.5 92.5 82.5 {name=HOLD dir=out}
 B 5 -92.5 87.5 -87.5 92.5 {name=FB dir=in}
 B 5 -92.5 107.5 -87.5 112.5 {name=FBDIV dir=in}
 B 5 87.5 97.5 92.5 102.5 {name=FBEA dir=out}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=GATE dir=inout}
 T {VIN} -65 -46 0 0 0.2 0.2 {}
 T {RANGE} -65 -6 0 0 0.2 0.2 {}
 T {VSS} -65 34 0 0 0.2 0.2 {}
@@ -50,5 +52,6 @@ T {HOLD} 30 74 0 0 0.2 0.2 {}
 T {FB} -65 84 0 0 0.2 0.2 {}
 T {FBDIV} -65 104 0 0 0.2 0.2 {}
 T {FBEA} 25 94 0 0 0.2 0.2 {}
+T {GATE} -65 -26 0 0 0.2 0.2 {}
 T {@symname} -50 -80 0 0 0.25 0.25 {}
 T {@name} -50 125 0 0 0.25 0.25 {}
