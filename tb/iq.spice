@@ -16,13 +16,14 @@ cout vout vesr 1u
 resr vesr 0 0.1
 rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
 
-* The soft start settles with tau = R3 (C3 + C4), about 0.8 ms at 27 C, so the
-* average is taken after 8 tau
+* The start-up hold lets go once the soft-start node is within a PMOS threshold
+* of VIN, about 10 ms at 3.6 V, and the GATE pull-up draws 16 uA until then, so
+* the average is taken after 12 ms
 .control
-tran 2u 8m 0 2u uic
-meas tran iin avg i(vsup) from=6.5m to=8m
-meas tran vout_a find v(vout) at=7.5m
-meas tran vout_b find v(vout) at=8m
+tran 2u 14m 0 2u uic
+meas tran iin avg i(vsup) from=12.5m to=14m
+meas tran vout_a find v(vout) at=13.5m
+meas tran vout_b find v(vout) at=14m
 let iq_ua = -1e6*iin
 let dvout_dt_mv_per_ms = (vout_b - vout_a)/0.5
 echo "iq_ua = $&iq_ua"

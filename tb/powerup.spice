@@ -36,6 +36,11 @@ meas tran t_settled when band=0.02 cross=last
 * With a slow ramp the output can settle before the supply reaches 2.49 V
 let settle_ms = 1000*max(t_settled - t_supply, 0)
 let overshoot_pct = 100*(peak - final)/final
+
+* Output rise from 10% to 90% of nominal, the soft start as seen at VOUT
+meas tran t_rise10 when v(vout)=$&nominal*0.1 rise=1
+meas tran t_rise90 when v(vout)=$&nominal*0.9 rise=1
+let rise_ms = 1000*(t_rise90 - t_rise10)
 let final_err_pct = 100*(final - nominal)/nominal
 
 * Largest fall below the running peak once VOUT has passed 10% of nominal
@@ -68,5 +73,6 @@ echo "final_err_pct = $&final_err_pct"
 echo "vout_min_v = $&lowest"
 echo "vout_dip_pct = $&vout_dip_pct"
 echo "iin_peak_ma = $&iin_peak_ma"
+echo "rise_ms = $&rise_ms"
 .endc
 .end
