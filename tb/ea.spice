@@ -4,7 +4,7 @@ cowlrail_ea open-loop gain, output resistance and input noise
 vin vin 0 {vdd}
 vsup vin vin_ea 0
 xbias vin 0 range ibea ibaux isink rangeb ref refss hold ref ref fbea cowlrail_bias
-vref ref 0 1.2
+vrefin ref 0 1.2
 rrange range 0 10k
 xauxdiode ibaux ibaux auxsrc 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483 nrs=0.00483
 xauxdegen auxsrc 0 0 sky130_fd_pr__res_high_po_0p35 L=59
