@@ -8,7 +8,7 @@ CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds
+LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/layout/cowlrail_ea.gds
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
