@@ -20,12 +20,16 @@ proc via1 {x y run} {
 proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 
 # TRUNKS
-# One vertical metal3 trunk per net, left of the devices, reached by metal2
-# buses of the device rows and by metal4 buses of the capacitor array.
+# One vertical metal3 trunk per net between two columns of devices, reached
+# by metal2 buses of the device rows and by metal4 buses of the capacitor
+# array. The right column holds the input stage, the resistors and the
+# capacitors, the left one the PMOS devices and the small NMOS devices.
+# Nets of the left column alone come first and those of the right column
+# alone last, so that few buses of the two columns meet over the trunks.
 set nets {
-    VIN VSS INP INN OUT IBIAS HOLD sb s0 tail gt da db m3d m4d m5d m6d g5
-    dc m7d m8d inp_shift inn_shift pmirror replica replica_mid stack pull
-    s1 s2 s3 s4
+    VIN HOLD replica replica_mid stack m3d m4d m5d m6d
+    VSS INP INN OUT inp_shift inn_shift pull pmirror da db g5 dc
+    IBIAS sb s0 tail gt m7d m8d s1 s2 s3 s4
 }
 set pitch 1.6
 set index 0
@@ -34,11 +38,20 @@ foreach net $nets {
     incr index
 }
 set left [expr {1.0 + $index * $pitch + 3.0}]
+set start(1) $left
+set start(-1) -2.3
 
-proc bus {net y x2} {
-    global trunk
-    rect metal2 [expr {$trunk($net) - 0.3}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+# Every metal2 bus is kept, so that rows of the left column can avoid those
+# of the right column where both cross the trunks.
+set drawn {}
+
+proc bus {net y x} {
+    global trunk drawn
+    set x1 [expr {min($trunk($net) - 0.3, $x)}]
+    set x2 [expr {max($trunk($net) + 0.3, $x)}]
+    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     via2 $trunk($net) $y
+    lappend drawn $net $y $x1 $x2
 }
 
 # The device generators change the snap setting, so it is set back to
@@ -48,36 +61,55 @@ drc off
 load ${cell}_parts -silent
 box values 0 0 0 0
 set y 2.0
+set yleft 2.0
 
 # DEVICE ROWS
 # A row holds devices of one type and width side by side, each with its own
-# guard ring. A device is {l nf ring strips gates}. The ring net is tapped at
-# the top, or at the bottom as net/bottom. Strips are the source and drain
-# nets left to right, gates go finger by finger as net, net/bottom or DUMMY.
-# Every metal2 height of a row carries one net only.
+# guard ring, placed outwards from the trunks in the given direction (1 to
+# the right, -1 to the left). A device is {l nf ring strips gates}. The ring
+# net is tapped at the top, or at the bottom as net/bottom. Strips are the
+# source and drain nets left to right, gates go finger by finger as net,
+# net/bottom or DUMMY. Every metal2 height of a row carries one net only.
 proc claim {net height x} {
+    global direction
     upvar owner owner far far
     set key [format %.3f $height]
     if {[info exists owner($key)] && $owner($key) ne $net} {
         error "row at $height: $net and $owner($key) share a bus"
     }
     set owner($key) $net
-    if {![info exists far($key)] || $x > $far($key)} { set far($key) $x }
+    set x [expr {$x + $direction * 0.2}]
+    if {![info exists far($key)] || $direction * ($x - $far($key)) > 0} { set far($key) $x }
+}
+
+# True if a bus of the row, ending at its trunk, would come near a bus of
+# another net already drawn
+proc crossing {buses center} {
+    global trunk drawn
+    upvar $buses owner
+    foreach key [array names owner] {
+        set net $owner($key)
+        set height [expr {$center + $key}]
+        foreach {other y x1 x2} $drawn {
+            if {$other ne $net && abs($y - $height) < 0.6 && $x1 < $trunk($net) + 0.45} { return 1 }
+        }
+    }
+    return 0
 }
 
 # Pad, ring and outline offsets are those the kit's generators draw for
 # their 5 V and native devices with a guard ring.
 proc row {type w devices} {
-    global y left
+    global direction start
+    upvar #0 [expr {$direction > 0 ? "y" : "yleft"}] y
     switch $type {
         n { lassign {nfet_g5v0d10v5 0.275 0.325 0.995 1.29} name padoffset ringoffset marginx marginy }
         nvt { lassign {nfet_05v0_nvt 0.275 0.325 0.995 1.29} name padoffset ringoffset marginx marginy }
         p { lassign {pfet_g5v0d10v5 0.32 0.475 1.145 1.485} name padoffset ringoffset marginx marginy }
     }
     set halfheight [expr {$w / 2.0 + $marginy}]
-    set center [expr {$y + $halfheight}]
 
-    # one strip level per net over the whole row
+    # one strip level per net over the whole row, above the centre line
     set levels {}
     foreach device $devices {
         foreach net [lindex $device 3] {
@@ -87,10 +119,15 @@ proc row {type w devices} {
     set span [expr {$w - 1.0}]
     set step [expr {[llength $levels] > 1 ? $span / ([llength $levels] - 1) : 0}]
     foreach net $levels {
-        set level($net) [expr {$center - $span / 2.0 + [lsearch -exact $levels $net] * $step}]
+        set level($net) [expr {-$span / 2.0 + [lsearch -exact $levels $net] * $step}]
     }
 
-    set x $left
+    # PLAN
+    # Heights are taken from the centre line until the row is placed.
+    set cells {}
+    set vias {}
+    set straps {}
+    set x $start($direction)
     foreach device $devices {
         lassign $device l nf ring strips gates
         if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
@@ -101,24 +138,22 @@ proc row {type w devices} {
         snap internal
         set spacing [expr {$l + 0.29}]
         set halfwidth [expr {$nf * $spacing / 2.0 + $marginx}]
-        set middle [expr {$x + $halfwidth}]
-        box values [unit $middle] [unit $center] [unit $middle] [unit $center]
-        getcell $gencell child 0 0 parent [unit $middle] [unit $center]
+        set middle [expr {$x + $direction * $halfwidth}]
+        lappend cells $gencell $middle
 
         # ring tap
-        lassign [split $ring /] net side
-        set sign [expr {$side eq "bottom" ? -1 : 1}]
-        set ringy [expr {$center + $sign * ($halfheight - $ringoffset)}]
+        lassign [split $ring /] net end
+        set ringy [expr {($end eq "bottom" ? -1 : 1) * ($halfheight - $ringoffset)}]
         set tapx [expr {$middle - $halfwidth + 1.2}]
-        via1 $tapx $ringy h
-        claim $net $ringy [expr {$tapx + 0.2}]
+        lappend vias $tapx $ringy h
+        claim $net $ringy $tapx
 
         # source and drain strips
         set k 0
         foreach net $strips {
             set stripx [expr {$middle + ($k - $nf / 2.0) * $spacing}]
-            via1 $stripx $level($net) v
-            claim $net $level($net) [expr {$stripx + 0.2}]
+            lappend vias $stripx $level($net) v
+            claim $net $level($net) $stripx
             incr k
         }
 
@@ -126,29 +161,44 @@ proc row {type w devices} {
         set k 0
         foreach gate $gates {
             set gatex [expr {$middle + ($k - ($nf - 1) / 2.0) * $spacing}]
-            lassign [split $gate /] net side
+            lassign [split $gate /] net end
             if {$net eq "DUMMY"} {
                 # dummy gate strapped to its outer strip, so the device is shorted
                 set stripx [expr {$k == 0 ? $gatex - $spacing / 2.0 : $gatex + $spacing / 2.0}]
-                # it reaches down over the highest strip level to avoid a notch there
-                set x1 [expr {min($stripx, $gatex) - 0.115}]
-                set x2 [expr {max($stripx, $gatex) + 0.115}]
-                rect metal1 $x1 [expr {$center + $span / 2.0 - 0.16}] $x2 [expr {$center + $w / 2.0 + 0.35}]
+                lappend straps [expr {min($stripx, $gatex) - 0.115}] [expr {max($stripx, $gatex) + 0.115}]
             } else {
-                set sign [expr {$side eq "bottom" ? -1 : 1}]
-                set pady [expr {$center + $sign * ($w / 2.0 + $padoffset)}]
-                via1 $gatex $pady h
-                claim $net $pady [expr {$gatex + 0.2}]
+                set pady [expr {($end eq "bottom" ? -1 : 1) * ($w / 2.0 + $padoffset)}]
+                lappend vias $gatex $pady h
+                claim $net $pady $gatex
             }
             incr k
         }
-        set x [expr {$x + 2 * $halfwidth + 3.0}]
+        set x [expr {$x + $direction * (2 * $halfwidth + 3.0)}]
     }
 
-    foreach key [array names owner] {
-        bus $owner($key) $key $far($key)
+    # The left column's buses cross the trunks that the right column's buses
+    # start from, so a left row moves up until they keep clear of each other.
+    set center [expr {$y + $halfheight}]
+    if {$direction < 0} {
+        while {[crossing owner $center]} { set center [expr {$center + 0.1}] }
     }
-    set y [expr {$y + 2 * $halfheight + 3.0}]
+
+    # PAINT
+    foreach {gencell middle} $cells {
+        box values [unit $middle] [unit $center] [unit $middle] [unit $center]
+        getcell $gencell child 0 0 parent [unit $middle] [unit $center]
+    }
+    foreach {x height run} $vias {
+        via1 $x [expr {$center + $height}] $run
+    }
+    # Straps reach down over the highest strip level to avoid a notch there.
+    foreach {x1 x2} $straps {
+        rect metal1 $x1 [expr {$center + $span / 2.0 - 0.16}] $x2 [expr {$center + $w / 2.0 + 0.35}]
+    }
+    foreach key [array names owner] {
+        bus $owner($key) [expr {$center + $key}] $far($key)
+    }
+    set y [expr {$center + $halfheight + 3.0}]
 }
 
 # Strips and gates of a device between two shorted dummies
@@ -184,6 +234,9 @@ proc centroid {units} {
     return $order
 }
 
+# RIGHT COLUMN
+set direction 1
+
 # TAIL AND BIAS MIRROR
 row n 10 [list [device 4 24 VSS s0 tail gt] [device 4 6 VSS sb IBIAS IBIAS/bottom]]
 
@@ -209,17 +262,9 @@ foreach drain {m8d m8d m7d m8d m8d m8d} {
 fingers VSS [concat $pattern VSS {""}]
 row n 6 [list [list 16 14 VSS $strips $gates]]
 
-# DROOP PULL-DOWN
+# DROOP SINKS
 row n 7.5 [list [device 4 2 VSS s1 inp_shift gt] [device 4 2 VSS s2 inn_shift gt] \
     [device 4 2 VSS s3 pmirror gt] [device 4 4 VSS s4 pull gt]]
-fingers inp_shift {inp_shift INP VIN INN/bottom inn_shift INN/bottom VIN INP inp_shift ""}
-row n 5 [list [list 1 6 VSS $strips $gates]]
-row n 10 [list [device 1 20 VSS VSS OUT pull]]
-row n 2 [list [device 1 1 VSS VSS pull pull]]
-row n 4 [list [device 1 1 VSS VSS pull HOLD]]
-row nvt 10 [list [device 0.9 2 VSS replica_mid replica replica]]
-row nvt 5 [list [device 0.9 2 VSS stack VIN replica]]
-
 # NATIVE CASCODES
 row nvt 12 [list [device 2 2 VSS m7d dc dc] [device 2 10 VSS m8d OUT dc]]
 
@@ -365,6 +410,18 @@ foreach net $capnets {
     }
 }
 
+# LEFT COLUMN
+set direction -1
+
+# LEVEL SHIFTERS AND DROOP PULL-DOWN
+fingers inp_shift {inp_shift INP VIN INN/bottom inn_shift INN/bottom VIN INP inp_shift ""}
+row n 5 [list [list 1 6 VSS $strips $gates]]
+row n 10 [list [device 1 20 VSS VSS OUT pull]]
+row n 2 [list [device 1 1 VSS VSS pull pull]]
+row n 4 [list [device 1 1 VSS VSS pull HOLD]]
+row nvt 10 [list [device 0.9 2 VSS replica_mid replica replica]]
+row nvt 5 [list [device 0.9 2 VSS stack VIN replica]]
+
 # PMOS MIRRORS
 row p 5 [list [device 4 2 VIN VIN pmirror pmirror] [device 4 2 VIN VIN replica pmirror] \
     [device 1 2 VIN stack pull inp_shift/bottom]]
@@ -381,8 +438,9 @@ row p 12 [list [device 6 10 VIN VIN m5d g5]]
 row p 32 [list [device 1 2 m4d m4d db db] [device 1 3 m6d/bottom m6d dc db]]
 row p 24 [list [device 1 20 m5d m5d OUT g5]]
 
+# TRUNK METAL
 foreach net $nets {
-    rect metal3 [expr {$trunk($net) - 0.3}] 0.5 [expr {$trunk($net) + 0.3}] [expr {$y - 1.0}]
+    rect metal3 [expr {$trunk($net) - 0.3}] 0.5 [expr {$trunk($net) + 0.3}] [expr {max($y, $yleft) - 1.0}]
 }
 
 # FLAT TOP CELL
