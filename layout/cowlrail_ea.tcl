@@ -214,7 +214,7 @@ proc fingers {outer pattern} {
     lappend gates DUMMY
 }
 
-# Single device of nf fingers: source, drain, source, ...
+# One device of nf fingers between dummies, with a source strip first
 proc device {l nf ring source drain gate} {
     set pattern {}
     for {set k 0} {$k < $nf} {incr k} {
@@ -265,6 +265,7 @@ row n 6 [list [list 16 14 VSS $strips $gates]]
 # DROOP SINKS
 row n 7.5 [list [device 4 2 VSS s1 inp_shift gt] [device 4 2 VSS s2 inn_shift gt] \
     [device 4 2 VSS s3 pmirror gt] [device 4 4 VSS s4 pull gt]]
+
 # NATIVE CASCODES
 row nvt 12 [list [device 2 2 VSS m7d dc dc] [device 2 10 VSS m8d OUT dc]]
 
