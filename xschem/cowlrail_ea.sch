@@ -150,7 +150,7 @@ spiceprefix=X
 T {W/L 10.66/6 at 4 uA: the density of the former 8/6, Vsg below 1.55 V at ss, -40 C} 1890 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -700 0 0 {name=M6
 L=6
-W=16
+W=15.99
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
