@@ -93,6 +93,11 @@ proc loop::margin {points} {
             set share [expr {log($m1)/(log($m1) - log($m2))}]
             set phase [expr {$p1 + $share*($p2 - $p1)}]
             set frequency [expr {exp(log($f1) + $share*(log($f2) - log($f1)))}]
+            # An open-loop pole pair in the right half plane lifts the unwrapped
+            # phase by a whole turn, so the crossing is read within one turn
+            while {$phase > 0.0} {
+                set phase [expr {$phase - 360.0}]
+            }
             set margin [expr {180.0 + $phase}]
             incr crossings
             if {$phase < $lowest} {

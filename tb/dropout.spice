@@ -2,7 +2,7 @@ cowlrail dropout
 .include ../spice/cowlrail.spice
 
 * SUPPLY, REFERENCE, RANGE
-vsup vsup 0 {vdd}
+vsup vsup 0 pwl(0 3.3 0.2m 3.3 17.2m 1.6)
 rsup vsup vin 0.1
 vref vrefsrc 0 1.2
 xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
@@ -15,16 +15,16 @@ cout vout vesr 1u
 resr vesr 0 0.1
 iload vout 0 {iload}
 
-* The sweep starts from the 3.3 V operating point and walks the input down.
-* Every point needs gmin stepping, so the step is 10 mV and the 2% point is
-* interpolated between points.
+* A slow transient ramp stands in for a .dc sweep: with the soft-start nodes
+* every .dc point fell back to gmin stepping and the sweep took minutes. At
+* 0.1 V/ms the 1 uF draws 0.1 mA, against the 20 mA load.
 .control
-dc vsup 3.3 1.6 -0.01
+tran 10u 17.2m
 let headroom = v(vin) - v(vout)
-meas dc vout_start find v(vout) at=3.3
+meas tran vout_start find v(vout) at=0.2m
 let limit = 0.98*vout_start
-meas dc vin_dropout find v(vin) when v(vout)=limit fall=1
-meas dc vdo find headroom when v(vout)=limit fall=1
+meas tran vin_dropout find v(vin) when v(vout)=limit fall=1
+meas tran vdo find headroom when v(vout)=limit fall=1
 let vdo_mv = 1000*vdo
 echo "vdo_mv = $&vdo_mv"
 echo "vin_dropout_v = $&vin_dropout"

@@ -65,6 +65,7 @@ set laws {
     unstable     {1000 {100 1e3 1e3} {}}
     conditional  {1e5 {1 3 10 1e4 1e4} {100 200}}
     valley       {1e4 {1 2 1e5} {100 300}}
+    rhp_pair     {1000 {100 -3e3 -3e3} {3e3 3e3}}
 }
 
 # Magnitude and unwrapped phase in degrees
@@ -224,6 +225,14 @@ test valley-5 {valley of a loop that falls through unity twice} -body {
 } -match degrees -result [exact_valley first_worse]
 
 # POSITIVE FEEDBACK
+
+test rhp-1 {an open-loop pair in the right half plane lifts the unwrapped phase by a turn, and the margin is read within one} -body {
+    figure rhp_pair.txt pm_deg
+} -match degrees -result [expr {[lindex [exact_crossings rhp_pair] 0 1] - 360.0}]
+
+test rhp-2 {the same margin is well below a turn} -body {
+    expr {[figure rhp_pair.txt pm_deg] < 180.0}
+} -result 1
 
 test positive-1 {DC phase near 180 degrees gives no margin} -body {
     figure positive.txt pm_deg

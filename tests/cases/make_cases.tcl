@@ -126,6 +126,7 @@ set loop_laws {
     conditional  {1e5 {1 3 10 1e4 1e4} {100 200}}
     valley       {1e4 {1 2 1e5} {100 300}}
     below_unity  {0.5 {100 100} {10}}
+    rhp_pair     {1000 {100 -3e3 -3e3} {3e3 3e3}}
 }
 foreach {name law} $loop_laws {
     write_case loop/$name.txt [loop_rows $law]
