@@ -254,25 +254,6 @@ C {devices/lab_pin.sym} 720 0 0 1 {name=l49 lab=NS}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l51 lab=VSS}
 T {W 0.69 um, L 455 um, 215 kOhm: 107 mV (n Vt ln 16) across it gives 0.5 uA at tt} 830 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -150 0 0 {name=M8
-L=2
-W=200
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -180 0 1 {name=l52 lab=ISINK}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 1420 -150 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=l55 lab=VNG}
-T {20 fingers of the M1 unit: 4 uA bleed from VOUT, drain only sinks} 1510 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -150 0 0 {name=M9
 L=2
 W=10
@@ -904,3 +885,12 @@ C {devices/lab_pin.sym} 11020 -480 0 1 {name=l510 lab=pu1}
 C {devices/lab_pin.sym} 11020 -420 0 1 {name=l511 lab=GATE}
 C {devices/lab_pin.sym} 10980 -450 0 0 {name=l512 lab=HOLDB}
 C {devices/lab_pin.sym} 11020 -450 0 1 {name=l513 lab=VIN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -150 0 0 {name=RBL
+L=225
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -180 0 1 {name=l520 lab=ISINK}
+T {about 225 kOhm: 8 uA from 1.8 V, 5.3 uA from 1.2 V. A resistor, not a sink, so the output pole\nat no load moves up and the phase valley below crossover keeps its margin} 1490 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -120 0 1 {name=l521 lab=VSS}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l522 lab=VSS}
