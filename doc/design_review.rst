@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working
 from the specification and the plan alone. A second review of the plan added two
-cases (14 and 15). Each finding below is kept with the test or run that now
-covers it. Figures named here come from ``signoff run signoff/cowlrail.toml`` on
+cases (14 and 15). A review of the built design (16 to 24) and a review of the
+repaired design by a reviewer who had no part in the repairs (25 to 35)
+followed. Each finding below is kept with the test or run that now covers it.
+Findings 1 to 15 were judged on the schematic. From 16 on, a figure names its
+run. Runs marked extracted simulate cowlrail_ea, cowlrail_aux and
+cowlrail_fbnet from their drawn layouts, with the pass device and the bias on
 the schematic.
 
 .. list-table::
@@ -84,7 +88,9 @@ the schematic.
      - An ideal load sink drains the 1 uF below ground before the bias wakes.
      - minor
      - Transient benches load VOUT with a resistor.
-     - Row ``startup_vout_min`` (at least -0.1 V).
+     - Row ``startup_dip`` (finding 17). The earlier ``startup_vout_min`` row
+       could not fail behind a PMOS pass and a resistor load, so it was
+       dropped.
    * - 11
      - About 114 runs, 83 of them power-ups, would not fit CI.
      - minor

@@ -22,7 +22,7 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 .tran 2u {ramp_us*1u + 12m} 0 2u uic
 
 .control
-save v(vsup) v(vout) v(nominal) i(vsup)
+save v(vsup) v(vout) v(nominal) i(vsup) v(xdut.xcore.refss)
 run
 let tramp = ramp*1e-6
 let tend = tramp + 12e-3
@@ -41,6 +41,11 @@ let overshoot_pct = 100*(peak - final)/final
 meas tran t_rise10 when v(vout)=$&nominal*0.1 rise=1
 meas tran t_rise90 when v(vout)=$&nominal*0.9 rise=1
 let rise_ms = 1000*(t_rise90 - t_rise10)
+
+* Soft start on the reference side: REFSS from half to 95% of REF (1.2 V)
+meas tran t_ref50 when v(xdut.xcore.refss)=0.6 rise=1
+meas tran t_ref95 when v(xdut.xcore.refss)=1.14 rise=1
+let refss_ramp_ms = 1000*(t_ref95 - t_ref50)
 let final_err_pct = 100*(final - nominal)/nominal
 
 * Largest fall below the running peak once VOUT has passed 10% of nominal
@@ -74,5 +79,6 @@ echo "vout_min_v = $&lowest"
 echo "vout_dip_pct = $&vout_dip_pct"
 echo "iin_peak_ma = $&iin_peak_ma"
 echo "rise_ms = $&rise_ms"
+echo "refss_ramp_ms = $&refss_ramp_ms"
 .endc
 .end

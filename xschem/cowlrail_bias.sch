@@ -594,8 +594,8 @@ C {devices/lab_pin.sym} 6020 -240 0 1 {name=l330 lab=ss3}
 C {devices/lab_pin.sym} 6020 -180 0 1 {name=l331 lab=ss4}
 C {devices/lab_pin.sym} 5980 -210 0 0 {name=l332 lab=VPG}
 C {devices/lab_pin.sym} 6020 -210 0 1 {name=l333 lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 -500 0 0 {name=CSS model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-T {10 x 30 um x 30 um, about 19 pF: with 5 nA a ramp near 0.3 V/ms, so REFSS takes some 3 ms to reach REF} 7090 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 -500 0 0 {name=CSS model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+T {12 x 30 um x 30 um, about 22 pF: REFSS then takes more than 1 ms from half to 95% of REF at every corner} 7090 -520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 7000 -530 0 1 {name=l350 lab=SS}
 C {devices/lab_pin.sym} 7000 -470 0 1 {name=l351 lab=VSS}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 7000 -100 0 0 {name=MSW
