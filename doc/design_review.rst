@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working
 from the specification and the plan alone. A second review of the plan added two
-cases (14 and 15). A review of the built design (16 to 24) and a review of the
-repaired design by a reviewer who had no part in the repairs (25 to 35)
-followed. Each finding below is kept with the test or run that now covers it.
+cases (14 and 15). The review of the built design gave 16 to 23, 24 came up
+during the repairs, and a reviewer who had no part in the repairs read the
+changed blocks against the specification (25 to 34). Each finding below is kept with the test or run that now covers it.
 Findings 1 to 15 were judged on the schematic. From 16 on, a figure names its
 run. Runs marked extracted simulate cowlrail_ea, cowlrail_aux and
 cowlrail_fbnet from their drawn layouts, with the pass device and the bias on
@@ -128,3 +128,145 @@ the schematic.
        point at the same corner.
      - Rows ``startup_final`` (within 2% of nominal) and ``bias_final``
        (within 2% of the running state).
+   * - 16
+     - The auxiliary amplifier, a unity follower at DC outside the loop gain,
+       moved its offset with VIN, so VOUT/VIN was -41.4 to -42.8 dB from 10 Hz
+       to 1 kHz.
+     - serious
+     - Telescopic cascode in cowlrail_aux with a low-voltage cascode mirror,
+       and cascoded mirrors and output stage in cowlrail_ea. Both regulate at
+       VIN 2.05 V, ss, -40 C (dropout 86.8 mV there).
+     - Rows ``psrr_10hz``, ``psrr_10hz_low_supply``, ``psrr_1k``,
+       ``psrr_1k_low_supply`` (at least 55 dB, every corner, corner supply
+       and 2.5 V) and ``psrr_10hz_mismatch``; block rows
+       ``aux_supply_rejection_10hz`` and ``aux_supply_rejection_1k``.
+       Extracted, worst: 70.8 dB at 10 Hz and 58.6 dB at 1 kHz (ff_hot,
+       2.5 V). The schematic EA gave 54.2 dB at 1 kHz, 2.5 V, tt, so the
+       1 kHz margin on the drawn core is small and partly set by parasitics.
+   * - 17
+     - At power-up the droop pull-down saw FB at 0 V against REF and drew
+       252 mA from VIN, and VOUT fell by up to 57% after its first rise.
+     - serious
+     - Soft start on the reference side (REFSS through a native switch from a
+       22 pF ramp), droop pull-down held off by HOLD, the EA reading the
+       divider during the soft start, and a 16 uA pull-up on GATE until HOLD
+       lets go. See the design note "Power-up through the droop pull-down".
+     - Rows ``startup_dip``, ``startup_inrush``, ``startup_soft_start``,
+       ``startup_time``, ``startup_final`` (10 us and 10 ms ramps, both
+       ranges, every corner). Inrush is at most 21 mA everywhere. The dip is
+       open at ss_cold (1.17%, 1.2 V, 10 us ramp) and at ff_hot with a 10 ms
+       ramp (28.4%); see ``signoff/pending``.
+   * - 18
+     - The phase valley below crossover at no load left less than 10 deg
+       against -180 deg (9.0 deg at tt, 1.8 V).
+     - minor
+     - A 225 kOhm resistor bleed on VOUT in place of the 4 uA sink, which
+       moves the no-load output pole up.
+     - Row ``loop_valley_margin`` (every load and corner of the margin rows).
+       Extracted: 11.2 deg at tt, 11.7 deg at ss_cold, 14.8 deg at ff_hot.
+   * - 19
+     - Load-step recovery is slow and was measured on one range.
+     - minor
+     - None yet; the bench runs both ranges and prints the settling.
+     - Bench ``loadstep`` prints ``settle_up_us`` and ``settle_down_us``;
+       extracted at tt: 915 and 1065 us (1.2 V), 923 and 1021 us (1.8 V).
+   * - 20
+     - Iq at 125 C exceeds the typical limit.
+     - minor
+     - None required; the figure is given at every corner.
+     - Rows ``iq_every_corner`` and ``iq_mismatch`` (at most 160 uA).
+       Extracted: 106.9 uA at tt, 148.8 uA at ff_hot.
+   * - 21
+     - Rows that could not fail, an open RANGE pin without a row, corners
+       stated wrongly, a build that passed with missing symbols, and two
+       loop tests that checked only their own arithmetic.
+     - minor
+     - ``startup_vout_min`` dropped, ``startup_open_range`` added, corners
+       stated as run, ``make`` fails on missing symbols or an unset
+       PDK_ROOT, and the loop tests call the script.
+     - Rows ``startup_open_range`` and ``startup_dip``; ``tests/run.tcl``.
+   * - 22
+     - The EA's corner rows were open: DC gain at ff_hot and ss_cold, output
+       resistance at ss_cold, white noise at ff_hot.
+     - serious
+     - Cascoded EA with an 8 uA tail (design note "Error amplifier gain at
+       the corners").
+     - Bench ``ea``, extracted: 75.8 to 79.5 dB, 5.07 to 5.53 kOhm, 32.6 to
+       38.3 nV/rtHz over the corners.
+   * - 23
+     - Magic's MIM generator stops at 30 um, and the network's units were
+       49.85 um.
+     - minor
+     - C3, C4 and C_B re-split into 30 um units (22, 88 and 82).
+     - LVS in ``signoff/cowlrail_fbnet.toml``; row ``fbnet_boost``.
+   * - 24
+     - The auxiliary loop read a margin of 446.7 deg because of a
+       right-half-plane pole pair in its open loop near 3 kHz.
+     - minor
+     - The margin is read within one turn of phase.
+     - Test ``rhp-1`` in ``tests/loop_margin.test``; row
+       ``aux_phase_margin``, 86.3 to 87.0 deg extracted.
+   * - 25
+     - While HOLD is high the EA sinks the 16 uA GATE pull-up, so VOUT sits
+       2 to 4% low until HOLD lets go, and then rises over about 1 ms.
+     - risk
+     - Open. Gating the pull-up off once SS passes two or three NMOS
+       thresholds made the dip worse (6.5% at ss_cold, 11.5% at tt).
+     - ``startup_time`` includes the step (5.8 to 6.9 ms). No row holds the
+       level before HOLD lets go.
+   * - 26
+     - The soft start does not restart after a supply dip; a dip to 1.5 V
+       for 200 us drew about 80 mA on recovery with 2.5 to 3.6% overshoot.
+     - risk
+     - Open. No bench dips the supply.
+     - Not covered.
+   * - 27
+     - VOUT stays at 0 V until REFSS reaches the EA's input range, then
+       rises to about 70% of nominal in about 80 us before following the
+       ramp.
+     - risk
+     - Inherent to NMOS input pairs in both amplifiers. The inrush stays
+       within 21 mA.
+     - Bench ``powerup`` prints ``rise_ms`` (0.80 to 0.91 ms, 10% to 90%)
+       next to row ``startup_soft_start`` on REFSS (1.14 to 2.49 ms).
+   * - 28
+     - HOLD follows VIN while the end of the soft start does not, so at low
+       input HOLD can let go while REFSS still ramps.
+     - risk
+     - Open. At ss_cold and 2.5 V the margin is about 0.4 ms.
+     - Powerup at 2.05 to 2.3 V was not run.
+   * - 29
+     - The fully-on native switches MSW and MFB1 give NaN thermal noise at tt
+       in ``.noise``, so their share is not checked.
+     - minor
+     - None. By hand their 240 to 300 Ohm give about 2 nV/rtHz against the
+       reference's 50 nV/rtHz.
+     - Not covered by a row. At ss_cold and ff_hot they integrate to 0.07 to
+       0.09 uVrms.
+   * - 30
+     - The Iq window sat close to the time HOLD lets go.
+     - minor
+     - The bench averages from 12.5 to 14 ms.
+     - Bench ``iq`` prints ``dvout_dt_mv_per_ms``.
+   * - 31
+     - The ``.dc`` dropout sweep took more than 6 minutes with the new
+       start-up nodes.
+     - minor
+     - A slow input ramp at 0.1 V/ms replaces the sweep.
+     - Row ``dropout``: 86.8 mV at ss_cold, extracted.
+   * - 32
+     - REFSS and SS are high-impedance nodes whose leakage at 125 C the kit
+       does not model.
+     - risk
+     - Open.
+     - Not covered.
+   * - 33
+     - REF no longer carries only a gate.
+     - cosmetic
+     - The pin table and the noise deck say so.
+     - README pin table.
+   * - 34
+     - The droop pull-down's rest state was checked at nominal only.
+     - minor
+     - None needed at nominal: MPD carries 66 pA at tt and 19.7 nA at ff_hot.
+     - Row ``iq_mismatch`` (8 samples at each corner).

@@ -25,7 +25,8 @@ noise v(vout) vref dec 20 10 100k 1
 setplot noise1
 wrdata noise_vout.txt onoise_spectrum onoise_r.xrref.x0.rbody onoise_r.xrref.x0.rhead
 
-* The reference resistor alone at its own node, which carries only a gate
+* The reference resistor alone at its own node, which carries no DC current
+* (the soft-start switch MSW and, through it, the EA gates)
 noise v(ref) vref dec 20 10 100k 1
 setplot noise3
 wrdata noise_ref.txt onoise_r.xrref.x0.rbody onoise_r.xrref.x0.rhead

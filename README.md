@@ -49,7 +49,7 @@ measurements and carries the estimated wire loads.
 |---|---|---|
 | VIN | supply | 2.5 V to 3.6 V |
 | VSS | ground | |
-| REF | input | 1.2 V reference, gate load only |
+| REF | input | 1.2 V reference; no DC current, loaded by the soft-start switch and the EA gates |
 | RANGE | input | high (1.6 V to VIN) selects 1.8 V, low (at most 0.4 V) or open selects 1.2 V |
 | VOUT | output | 1.2 V or 1.8 V, 0 to 20 mA, 1 uF with 100 mOhm ESR |
 
