@@ -48,20 +48,21 @@ clean:
 # MAIN JOB: every bench once at the typical corner
 BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/cowlrail.toml)
 
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/cowlrail.toml $$bench --corner tt || exit 1; done
 
 # RECORDED SWEEPS: range steps at the extreme corners, outside CI
-rangestep-corners: netlists
+rangestep-corners: netlists layout
 	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
 
 # 1.2 V range noise with the switch, and in a copy with the switch as its Ron
-range12-noise-check: netlists layout
+# Both run on the schematic, because the drawn feedback network keeps its switch
+range12-noise-check: netlists
 	rm -rf build/range12 && mkdir -p build/range12
 	rsync -a --exclude build --exclude .git ./ build/range12/
 	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
-	signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
-	cd build/range12 && signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0
+	signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0 --schematic
+	cd build/range12 && signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0 --schematic
 
 # CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
 CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives

@@ -270,3 +270,25 @@ the schematic.
      - minor
      - None needed at nominal: MPD carries 66 pA at tt and 19.7 nA at ff_hot.
      - Row ``iq_mismatch`` (8 samples at each corner).
+   * - 35
+     - At 125 C and 2.5 V, and at ff, 125 C with high R and C, the EA's
+       white noise is 41.2 to 44.1 nV/rtHz, above the 40 nV/rtHz of
+       ``ea_noise_white``.
+     - minor
+     - Open. The input pair's gm falls with temperature at the tail current
+       that the Iq budget leaves.
+     - ``make crossings`` (schematic), ``doc/crossings.rst``; open item
+       ``crossings_ea_noise_white``.
+   * - 36
+     - At ff, 125 C with high R and C and 2.5 V, the 1 kHz supply rejection is
+       53.6 dB, below the 55 dB of ``psrr_1k_low_supply``.
+     - minor
+     - Open. The EA's own supply error at 1 kHz (45.1 dB) sets it.
+     - ``make crossings`` (schematic); open item ``crossings_psrr_1k``.
+   * - 37
+     - With a 10 ms input ramp at ss, -40 C with low R and C, VOUT falls by
+       71.3% after its first rise and the REFSS ramp lasts 0.79 ms.
+     - serious
+     - Open, with ``startup_dip``. The soft-start capacitor charges while VIN
+       is still too low for the amplifiers' NMOS input pairs.
+     - ``make crossings`` (schematic); open item ``crossings_startup``.

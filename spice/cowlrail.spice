@@ -5,8 +5,8 @@
 * amplifier, the feedback core is one block, and the bias lines run about 300 um.
 * At roughly 0.15 fF/um for a minimum met2 line over field and met1, GATE gets
 * 80 fF, the bias and start-up lines (REFSS, HOLD, FBEA) 50 fF, and the nets inside
-* the core 20 fF. Once the core is drawn these come out and the extracted
-* netlist carries its own.
+* the core 20 fF. Every net here runs between blocks, so it keeps its estimate
+* with the leaves drawn; the nets inside a drawn leaf come from its extraction.
 
 .subckt cowlrail_open VIN VSS REF RANGE VOUT FBO FBI
 xpass VIN GATE VOUT cowlrail_pass

@@ -14,15 +14,18 @@ instead of multiplied by 1.5.
 ## Block diagram
 
 ```
- VIN ──┬──────────────┬─────────────────────────────┐
-       │              │                         cowlrail_pass
-  cowlrail_bias  cowlrail_ea                    S ┤ PMOS 8 mm / 1 um
-   IBEA  IBAUX    INN ◄── REF      OUT ── GATE ─G ┤
-   ISINK RANGEB   INP ◄── FBI                   D ┤
-       │                  ╎ FBO = FBI in cowlrail └──┬── VOUT ── 1 uF + 100 mOhm
-       │         cowlrail_aux  OUT ── FBO            │
-       │          INP ◄── X    INN ◄── N             │
-       │                                             │
+ VIN ──┬─────────────────────┬───────────────────────────────┐
+       │                     │                          cowlrail_pass
+  cowlrail_bias         cowlrail_ea                      S ┤ PMOS 8 mm / 1 um
+   REF ─ soft start ─ REFSS ──► INN       OUT ── GATE ───G ┤
+   FB  ─┐                                                D ┤
+   X   ─┴ switch (HOLD) ─ FBEA ──► INP                      └──┬── VOUT ── 1 uF + 100 mOhm
+   HOLD ──────────────────────► HOLD                           │
+   GATE pull-up while HOLD, 225 kOhm bleed on VOUT             │
+   IBEA ─► EA   IBAUX ─► aux                                   │
+       │         cowlrail_aux  OUT ── FBO = FB                 │
+       │          INP ◄── X    INN ◄── N                       │
+       │                                                       │
        │  cowlrail_fbnet:  R1 ∥ C_B ∥ range switch  VOUT ─ X
        │                   R2                       X ─ VSS
        │                   R3 ∥ C3                  FBO ─ N
@@ -35,15 +38,15 @@ instead of multiplied by 1.5.
 Each block is one xschem leaf schematic in `xschem/`, with the reason for each
 size beside the device. The level above is `spice/cowlrail.spice`: `cowlrail`
 and `cowlrail_open`, which splits the feedback point into FBO and FBI for loop
-measurements and carries the estimated wire loads.
+measurements and carries the estimated wire loads of the nets between blocks.
 
 | Cell | Ports | Topology |
 |---|---|---|
 | cowlrail_pass | VIN GATE VOUT | common-source PMOS, pfet_g5v0d10v5 8000 um / 1 um in 400 fingers |
-| cowlrail_ea | VIN VSS INP INN OUT IBIAS | current-mirror OTA with an NMOS input pair and asymmetric Miller compensation (R_x 3.2 MOhm, C_c 40 pF), with a droop pull-down on OUT that is off in regulation |
-| cowlrail_aux | VIN VSS INP INN OUT IBIAS | five-transistor OTA with an NMOS input pair |
-| cowlrail_fbnet | VOUT X FBO N RANGEB VSS | resistive divider (R1 100 kOhm, R2 200 kOhm) with speed-up capacitor C_B 150 pF and a native range switch across R1, and the boost network R3 4 MOhm with C3 40 pF and C4 160 pF |
-| cowlrail_bias | VIN VSS RANGE IBEA IBAUX ISINK RANGEB | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch, ratioed RANGE inverter, 0.2 uA RANGE pull-down |
+| cowlrail_ea | VIN VSS INP INN OUT IBIAS HOLD | current-mirror OTA with an NMOS input pair, cascoded mirrors and asymmetric Miller compensation (R_x 3.2 MOhm, C_c 41 pF), about 46 uA; a droop pull-down on OUT that is off in regulation and held off while HOLD is high |
+| cowlrail_aux | VIN VSS INP INN OUT IBIAS | telescopic cascode OTA with an NMOS input pair and a low-voltage cascode PMOS mirror, 41 uA tail |
+| cowlrail_fbnet | VOUT X FBO N RANGEB VSS | resistive divider (R1 100 kOhm, R2 200 kOhm) with speed-up capacitor C_B 149 pF and a native range switch across R1, and the boost network R3 4.4 MOhm with C3 and C4 as 22 and 88 MIM units; 192 units of 30 um x 30 um in all |
+| cowlrail_bias | VIN VSS RANGE IBEA IBAUX ISINK RANGEB REF REFSS HOLD FB FBDIV FBEA GATE | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch; ratioed RANGE inverter with a 0.2 uA pull-down; the soft start, HOLD, the feedback switch and the GATE pull-up described below; a 225 kOhm bleed from VOUT |
 
 | Pin | Direction | Meaning |
 |---|---|---|
@@ -66,70 +69,180 @@ out of GATE. At rest the stack carries less than half of the subtracted
 current, so the path is off and leaves the loop's small-signal figures
 unchanged.
 
+### Power-up
+
+The error amplifier never sees REF directly. In cowlrail_bias a chain of eight
+long PMOS devices charges a 22 pF soft-start capacitor (SS) from the bias, and
+a native switch with SS on its gate passes REF to REFSS, so REFSS follows SS up
+to REF in more than 1 ms. While SS is still low, HOLD is high. HOLD keeps the
+droop pull-down off, adds a 16 uA pull-up on GATE, and feeds the EA from the
+divider tap X instead of FB, because the auxiliary amplifier's output is not
+valid until it has supply. Once SS is within about a threshold of VIN, HOLD
+falls and FB takes over. A 225 kOhm bleed on VOUT keeps a small load on the
+output with no external load, for the phase valley at no load.
+
+The dip after the first rise (`startup_dip`) is still above 1% at ss_cold and
+ff_hot, and is open (see Results).
+
+## Layout
+
+The error amplifier, the auxiliary amplifier and the feedback network are
+drawn, each by one Magic Tcl script in `layout/` that uses Magic's device
+generators. `make layout` writes the GDS into `build/layout/`, and `signoff run`
+on `signoff/cowlrail_ea.toml`, `signoff/cowlrail_aux.toml` and
+`signoff/cowlrail_fbnet.toml` checks each leaf in the kit's KLayout DRC deck,
+in Magic's full rules and in Netgen LVS, and extracts its capacitance. In
+`signoff/cowlrail.toml` those three leaves are replaced by their extracted
+netlists, so every row of the regulator below is judged with the extracted
+core. The pass device and the bias stay schematic.
+
+| Cell | Area | Matching |
+|---|---|---|
+| cowlrail_ea | 81,608 um2 | common-centroid input pair and mirrors with dummies |
+| cowlrail_aux | 53,933 um2 | common-centroid input pair and mirror with dummies |
+| cowlrail_fbnet | 295,832 um2 | interleaved R1 and R2 segments, common-centroid C3 and C4 array with C_B beside it |
+
+`make plots` draws these from the GDS with KLayout.
+
+![cowlrail_ea](doc/cowlrail_ea.png)
+![cowlrail_aux](doc/cowlrail_aux.png)
+![cowlrail_fbnet](doc/cowlrail_fbnet.png)
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/cowlrail.toml` at tt (3.3 V, 27 C), ss_cold (ss, 2.5 V,
--40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C, low R and C). The worst
-column is the worst over the corners that the row names. Rows marked open are
-listed in `signoff/pending`.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit
+57faed1 (`signoff run` on each configuration in `signoff/`), at tt (3.3 V,
+27 C), ss_cold (ss, 2.5 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C,
+low R and C). Where a row runs several loads, ranges or ramps, a cell gives
+the least and greatest value at that corner. A blank cell is a corner that the
+row does not run, with the reason in `signoff/cowlrail.toml`.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, 1.8 V, 10 mA | at most 60 uVrms (stretch 30) | 18.5 uVrms | 21.4 uVrms (ff_hot) | met on the schematic |
-| Reference noise ratio, 1.8 V, 10 mA | at most 0.4 | 0.233 | tt only | met on the schematic |
-| Loop phase margin, 0.1 and 20 mA, both ranges | at least 45 deg | 57.0 deg | 51.9 deg (ss_cold, 20 mA, 1.2 V) | met on the schematic |
-| Loop phase margin, no load, both ranges | at least 45 deg | 53.5 deg | 53.5 deg (tt) | met on the schematic |
-| Dropout, 20 mA, 1.8 V | at most 300 mV | | 82.6 mV (ss_cold only) | met on the schematic |
-| Supply rejection at 10 kHz, 2.5 V, 10 mA | at least 40 dB | 47.1 dB | 45.3 dB (ff_hot) | met on the schematic |
-| Quiescent current, no load, 3.3 V | at most 120 uA | 99.3 uA | tt only | met on the schematic |
-| Output error with 16 mismatch samples | within 1% | -0.69% | tt only | met on the schematic |
-| Output error, every corner | within 2% | -0.30% | -0.52% (ff_hot) | met on the schematic |
-| Auxiliary loop phase margin | at least 45 deg | 91.6 deg | 91.6 deg (tt) | met on the schematic |
-| Power-up settling to 2%, 10 mA | at most 10 ms | 2.88 ms | 3.47 ms (ss_cold) | met on the schematic |
-| Power-up overshoot | at most 5% | 0% | 0% | met on the schematic |
-| Bias start-up after VIN crosses 2 V | at most 200 us | 1.4 us | 1.7 us (ff_hot) | met on the schematic |
-| Model against transistors | within 20% | | | open: no model yet |
-| Load-step droop, 0.1 to 20 mA in 1 us | at most 5% | 2.7% | 3.2% (ff_hot) | met on the schematic |
-| Load-step overshoot, 20 to 0.1 mA in 1 us | at most 5% | 3.2% | 3.3% (ff_hot) | met on the schematic |
+The view column says what was simulated. In "extracted core" runs the error
+amplifier, the auxiliary amplifier and the feedback network are the netlists
+that Magic extracted from the drawn leaves (capacitance only), while the pass
+device and the bias are schematic. `signoff` prints these rows as "met on the
+schematic", because two leaves have no layout, and notes that only those two
+are simulated from their SPICE netlists.
+
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| Output noise, 10 Hz to 100 kHz, 1.8 V, 10 mA (uVrms) | at most 60 (stretch 30) | 17.9 | 15.7 | 20.7 | extracted core | met |
+| Reference noise ratio, 1.8 V, 10 mA | at most 0.4 | 0.227 | | | extracted core | met |
+| Loop phase margin, 0.1 and 20 mA, both ranges (deg) | at least 45 | 57.9 to 66.8 | 52.4 to 71.5 | 62.2 to 65.2 | extracted core | met |
+| Loop phase margin, no load, both ranges (deg) | at least 45 | 54.7 to 54.9 | 55.4 to 56.2 | 52.7 to 53.6 | extracted core | met |
+| Phase valley margin, 0, 0.1 and 20 mA, both ranges (deg) | at least 10 | 11.2 to 59.5 | 11.7 to 54.2 | 14.8 to 65.2 | extracted core | met |
+| Loop phase at 1 mHz (deg) | -30 to 30 | -0.17 to -0.13 | -0.22 to -0.19 | -0.10 to -0.06 | extracted core | met |
+| Dropout, 20 mA, 1.8 V (mV) | at most 300 | | 86.8 | | extracted core | met |
+| Supply rejection at 10 kHz, 2.5 V, 10 mA (dB) | at least 40 | 47.0 | 48.3 | 45.4 | extracted core | met |
+| Supply rejection at 10 Hz, corner supply (dB) | at least 55 | 82.2 | 77.0 | 81.8 | extracted core | met |
+| Supply rejection at 10 Hz, 2.5 V (dB) | at least 55 | 75.2 | 77.0 | 70.8 | extracted core | met |
+| Supply rejection at 1 kHz, corner supply (dB) | at least 55 | 59.8 | 58.6 | 59.7 | extracted core | met |
+| Supply rejection at 1 kHz, 2.5 V (dB) | at least 55 | 59.2 | 58.6 | 58.6 | extracted core | met |
+| Quiescent current, no load, 3.3 V (uA) | at most 120 | 106.9 | | | extracted core | met |
+| Quiescent current, no load, every corner (uA) | at most 160 | 106.9 | 78.4 | 148.8 | extracted core | met |
+| Output error, 0.1 and 20 mA, both ranges (%) | within 2 | -0.009 to 0.022 | -0.012 to 0.023 | -0.012 to 0.032 | extracted core | met |
+| Output error, 16 mismatch samples (%) | within 1 at tt, 2 at the corners | -0.34 to 0.53 | -0.35 to 0.53 | -0.34 to 0.53 | extracted core | met |
+| Phase margin at 20 mA, 8 mismatch samples (deg) | at least 45 | | 51.6 to 55.0 | 62.7 to 65.5 | extracted core | met |
+| Output noise, 8 mismatch samples (uVrms) | at most 60 | | 15.7 to 15.9 | 20.6 to 20.8 | extracted core | met |
+| Supply rejection at 10 Hz, 8 mismatch samples (dB) | at least 55 | | 76.0 to 78.0 | 80.7 to 83.3 | extracted core | met |
+| Quiescent current, 8 mismatch samples (uA) | at most 160 | | 74.6 to 81.3 | 144 to 152 | extracted core | met |
+| Power-up settling to 2%, 10 mA (ms) | at most 10 | 6.9 | 5.9 | 5.8 | extracted core | met |
+| Power-up overshoot (%) | at most 5 | 0 | 0 | 0 | extracted core | met |
+| Power-up final error, RANGE driven and open (%) | within 2 | -0.013 to 0.014 | -0.016 to 0.016 | -0.011 to 0.024 | extracted core | met |
+| Power-up dip, 10 us and 10 ms ramps (%) | at most 1 | 0.29 to 0.80 | 0.40 to 1.17 | 0.07 to 28.4 | extracted core | open |
+| Power-up peak input current (mA) | at most 40 | 17.3 to 20.9 | 19.2 to 20.6 | 14.1 to 19.5 | extracted core | met |
+| REFSS soft start, half to 95% of REF (ms) | at least 1 | 1.73 to 1.76 | 2.47 to 2.49 | 1.14 to 1.29 | extracted core | met |
+| Bias start-up after VIN crosses 2 V (us) | at most 200 | 1.39 | 1.31 | 1.47 | extracted core | met |
+| Load-step droop, 0.1 to 20 mA in 1 us, both ranges (%) | at most 5 | 2.78 to 4.00 | 2.99 to 4.39 | 3.31 to 4.15 | extracted core | met |
+| Load-step overshoot, 20 to 0.1 mA in 1 us, both ranges (%) | at most 5 | 3.28 to 3.89 | 3.18 to 3.88 | 3.55 to 4.15 | extracted core | met |
+| Range step up, overshoot (%) and settling (ms) | at most 5 and 10 | 0.03 to 0.63, 0.048 to 0.065 | | | extracted core | met |
+| Range step down, undershoot (%) and settling (ms) | at most 5 and 80 | 0 to 1.39, 0.30 to 41 | | | extracted core | met |
+| Auxiliary loop phase margin (deg) | at least 45 | 86.7 | 87.0 | 86.3 | extracted aux and fbnet | met |
+| Auxiliary amplifier gain (dB) | at least 60 | 92.9 | 92.2 | 87.5 | extracted aux and fbnet | met |
+| Auxiliary amplifier supply rejection, 10 Hz and 1 kHz (dB) | at least 70 | 94.5, 89.1 | 92.4, 89.2 | 91.0, 84.8 | extracted aux and fbnet | met |
+| EA gain (dB) | at least 60 | 78.9 | 79.5 | 75.8 | extracted EA | met |
+| EA pole (Hz) | at most 50 | 0.37 | 0.28 | 0.67 | extracted EA | met |
+| EA zero (Hz) | 1000 to 5000 | 2296 | 1948 | 2725 | extracted EA | met |
+| EA mid-band gain | 1.2 to 2 | 1.46 | 1.39 | 1.54 | extracted EA | met |
+| EA mid-band output resistance (kOhm) | at most 6 | 5.25 | 5.53 | 5.07 | extracted EA | met |
+| EA input symmetry (%) | within 10 | -2.0 | -2.7 | -1.4 | extracted EA | met |
+| EA white noise (nV/rtHz) | at most 40 | 34.8 | 32.6 | 38.3 | extracted EA | met |
+| EA noise at 10 Hz (nV/rtHz) | at most 700 | 456 | 413 | 513 | extracted EA | met |
+| Feedback boost at 100 kHz, block configuration | 4.9 to 5.1 | | | 4.965 to 4.974 (all corners) | extracted fbnet | met |
+| Range switch noise (uVrms) | at most 1 | 3.1e-5 | 2.8e-5 | 3.4e-5 | extracted fbnet | met |
+| Bias supply sensitivity (%/V) | at most 5 | 2.16 | 2.58 | 1.93 | schematic | met |
+| Bias own current (uA) | at most 6 | 2.36 | 1.76 | 3.29 | schematic | met |
+| RANGEB low and high (V) | at most 0.1, at least 1.9 | 0.003, 2.00 | 0.002, 2.00 | 0.005, 2.00 | schematic | met |
+| Bias final error after ramp (%) | within 2 | -0.001 | 0.000 to 0.003 | -0.003 to 0.000 | schematic | met |
+| Pass device ro (Ohm) and Ron (Ohm) | at least 600, at most 10 | 728, 4.28 | 744, 4.07 | 699, 4.67 | schematic | met |
+| Reference resistor density (nV/rtHz) | 48.8 to 50.8 | 49.8 | | | schematic | met |
+| Model against transistors (%) | within 20 | | | | | open: no model yet |
+
+The planted fault (C4's bottom plate on FBO in the feedback network script)
+fails `ref_ratio`, and the planted auxiliary pair with swapped gates fails
+LVS, as their `[[fault]]` entries expect. The three leaf configurations end in
+SIGNOFF PASS with zero DRC errors in both decks, an exact LVS match, and their
+one block row. The regulator ends in SIGNOFF OPEN, with `startup_dip` and
+`model_agreement` open.
 
 The range-step bench runs at tt in CI. `make rangestep-corners` ran it at
-ss_cold and ff_hot on the schematic: the 1.2 V to 1.8 V step settles within
-0.08 ms with at most 0.41% overshoot, and the 1.8 V to 1.2 V step settles within
-59 ms with no load (ss_cold), 7.0 ms at 0.1 mA and 0.3 ms at 20 mA, with at most
-2.3% undershoot. The block rows (error amplifier, bias, pass device, feedback
-network) are in `signoff/cowlrail.toml`; three error amplifier rows are open
-at one corner each.
+ss_cold and ff_hot on the extracted core of commit 57faed1. The 1.2 V to
+1.8 V step settles within 0.075 ms with at most 0.73% overshoot. The 1.8 V to
+1.2 V step settles within 43.8 ms with no load (ss_cold), 6.8 ms at 0.1 mA and
+0.36 ms at 20 mA, with at most 2.7% undershoot.
 
-On the 1.2 V range at tt the output noise is 13.141 uVrms with the range
-switch and 13.144 uVrms with the switch replaced by 56 Ohm of res_high_po
-(`make range12-noise-check`, schematic), so the switch's modelled noise does
-not disturb that figure.
+On the 1.2 V range at tt, `make range12-noise-check` gave 12.560 uVrms with
+the range switch and 12.563 uVrms with the switch replaced by 56 Ohm of
+res_high_po (both on the schematic), so the kit's false thermal noise of a
+fully-on 5 V NMOS does not disturb that figure.
+
+### Crossings
+
+`make crossings` runs the block benches and the noise, loop, supply-rejection,
+regulation and power-up benches once at five crossings outside the locked
+corners, on the schematic, and writes every figure to `doc/crossings.rst`.
+Every block works at every crossing. Three groups of rows miss there, and
+each is listed in `signoff/pending`:
+
+- `ea_noise_white` is 41.2 to 44.1 nV/rtHz at ss and ff, 125 C, 2.5 V and at
+  ff, 125 C with high R and C (limit 40).
+- `psrr_1k_low_supply` is 53.6 dB at ff, 125 C with high R and C, 2.5 V
+  (limit 55).
+- With a 10 ms input ramp the power-up dip reaches 71.3% at ss, -40 C with low
+  R and C, where the REFSS ramp is also 0.79 ms (limit 1 ms), and 1.1% to
+  28.5% at three more crossings.
 
 ## Tools
 
 The project needs the sign-off command `signoff` (installed with the machine,
-see `signoff help`), xschem, ngspice, tclsh, make, rsync, patch and the sky130A kit
-under `$PDK_ROOT`. `signoff` runs every bench at the typical, slow and fast
-corners and judges each figure against the rows in `signoff/`. Its last line is
-the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is listed in `signoff/pending`.
+see `signoff help`), xschem, ngspice, Magic, Netgen, KLayout, tclsh, make,
+rsync, patch and the sky130A kit under `$PDK_ROOT`. `make plots` also needs
+`$PYTHON_EXE` with the klayout module. `signoff` runs every bench at the
+typical, slow and fast corners, checks DRC, LVS and extraction of the drawn
+leaves, and judges each figure against the rows in `signoff/`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in `signoff/pending`.
 
 ## Use
 
 On a fresh machine, two commands do all the set-up and work:
 
-- `make typical` builds the cell netlists from the schematics and runs every
-  bench once at the typical corner.
-- `make check` builds the netlists, runs the project's tests (`tclsh
-  tests/run.tcl`) and runs `signoff run` on each configuration in `signoff/`.
-  This is what `.ci/run` calls.
+- `make typical` builds the cell netlists from the schematics and the leaf
+  layouts, and runs every bench once at the typical corner.
+- `make check` builds the netlists and layouts, runs the project's tests
+  (`tclsh tests/run.tcl`) and runs `signoff run` on each configuration in
+  `signoff/`. This is what `.ci/run` calls.
 
-`make rangestep-corners` runs the 100 ms range-step bench at ss_cold and
-ff_hot, which CI leaves out. `make range12-noise-check` runs the noise bench on
-the 1.2 V range twice at tt, once as built and once in a copy whose range
-switch is replaced by a res_high_po of its on-resistance, because the kit
-gives a fully-on 5 V NMOS false thermal noise.
+Runs that CI leaves out:
+
+- `make rangestep-corners` runs the 100 ms range-step bench at ss_cold and
+  ff_hot.
+- `make range12-noise-check` runs the noise bench on the 1.2 V range twice at
+  tt, once as built and once in a copy whose range switch is replaced by a
+  res_high_po of its on-resistance, because the kit gives a fully-on 5 V NMOS
+  false thermal noise.
+- `make crossings` runs the crossings above and rewrites `doc/crossings.rst`.
+- `make plots` redraws the layout pictures in `doc/`.
 
 ## Layout of the repository
 
@@ -137,8 +250,10 @@ gives a fully-on 5 V NMOS false thermal noise.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/cowlrail.spice` | the level above the leaf cells |
+| `layout/` | Magic Tcl scripts of the drawn leaves |
 | `tb/` | ngspice testbenches, one per figure group |
-| `scripts/` | Tcl measurements: the noise integrator, the noise figures, the loop margin, bench times |
+| `scripts/` | Tcl measurements (the noise integrator, the noise figures, the loop margin, bench times, the crossings record) and the layout picture script |
 | `tests/` | tcltest tests of the measurements, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review table and design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `doc/` | design review table, design notes, crossings record and layout pictures |
