@@ -178,7 +178,7 @@ are simulated from their SPICE netlists.
 | Reference resistor density (nV/rtHz) | 48.8 to 50.8 | 49.8 | | | schematic | met |
 | Model against transistors (%) | within 20 | | | | | open: no model yet |
 
-The planted fault (C4's bottom plate on FBO in the feedback network script)
+The planted fault (C4 returned to FBO in the feedback network schematic and script)
 fails `ref_ratio`, and the planted auxiliary pair with swapped gates fails
 LVS, as their `[[fault]]` entries expect. The three leaf configurations end in
 SIGNOFF PASS with zero DRC errors in both decks, an exact LVS match, and their
