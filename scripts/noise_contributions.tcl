@@ -26,56 +26,45 @@ proc vector_names {text} {
 # with glob patterns on the vector names. Patterns keep the figures independent
 # of device numbering, which changes in an extracted netlist.
 proc contributions {path groups} {
-    set names {}
-    if {[file isfile $path] && [file readable $path]} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        set names [vector_names $text]
-    }
-    set spectrum $path
+    set text [noise::read_text $path]
+    set names [vector_names $text]
+    set first_line 1
     if {[llength $names]} {
-        regsub {^\s*\S[^\n]*\n} $text {} body
-        set channel [file tempfile spectrum]
-        puts -nonewline $channel $body
-        close $channel
+        regexp {^\s*\S[^\n]*(\n|$)} $text header
+        set first_line [expr {[regexp -all \n $header] + 1}]
+        set text [string range $text [string length $header] end]
     }
 
-    try {
-        set figures {}
-        foreach group $groups {
-            if {![regexp {^(\w+)=([^=\s]+)$} $group -> name selection]} {
-                error "group \"$group\" is not NAME=COLUMN,COLUMN or NAME=PATTERN"
-            }
-            if {[regexp {^[0-9]+(,[0-9]+)*$} $selection]} {
-                set columns [split $selection ,]
-            } elseif {[llength $names] == 0} {
-                error "group \"$group\" names vectors, but $path has no header"
-            } else {
-                set columns {}
-                foreach pattern [split $selection ,] {
-                    set found [lsearch -all -glob $names $pattern]
-                    if {[llength $found] == 0} {
-                        error "no vector in $path matches \"$pattern\""
-                    }
-                    foreach index $found {
-                        if {[lsearch $columns [expr {$index + 1}]] < 0} {
-                            lappend columns [expr {$index + 1}]
-                        }
+    set figures {}
+    foreach group $groups {
+        if {![regexp {^(\w+)=([^=\s]+)$} $group -> name selection]} {
+            error "group \"$group\" is not NAME=COLUMN,COLUMN or NAME=PATTERN"
+        }
+        if {[regexp {^[0-9]+(,[0-9]+)*$} $selection]} {
+            set columns [split $selection ,]
+        } elseif {[llength $names] == 0} {
+            error "group \"$group\" names vectors, but $path has no header"
+        } else {
+            set columns {}
+            foreach pattern [split $selection ,] {
+                set found [lsearch -all -glob $names $pattern]
+                if {[llength $found] == 0} {
+                    error "no vector in $path matches \"$pattern\""
+                }
+                foreach index $found {
+                    if {[lsearch $columns [expr {$index + 1}]] < 0} {
+                        lappend columns [expr {$index + 1}]
                     }
                 }
             }
-            set power 0.0
-            foreach column $columns {
-                set rms [noise::integrate [noise::read_spectrum $spectrum $column] 10 1e5]
-                set power [expr {$power + $rms*$rms}]
-            }
-            lappend figures $name [expr {sqrt($power)}]
         }
-    } finally {
-        if {$spectrum ne $path} {
-            file delete $spectrum
+        set power 0.0
+        foreach column $columns {
+            set spectrum [noise::parse_spectrum $text $column $path $first_line]
+            set rms [noise::integrate $spectrum 10 1e5]
+            set power [expr {$power + $rms*$rms}]
         }
+        lappend figures $name [expr {sqrt($power)}]
     }
     return $figures
 }

@@ -45,10 +45,13 @@ proc noise::check_point {frequency density where} {
 
 # READING
 
-proc noise::read_spectrum {path {column 1}} {
+proc noise::check_column {column} {
     if {![string is integer -strict $column] || $column < 1} {
         error "column \"$column\" must be a positive integer"
     }
+}
+
+proc noise::read_text {path} {
     if {![file isfile $path]} {
         error "spectrum file not found: $path"
     }
@@ -57,14 +60,23 @@ proc noise::read_spectrum {path {column 1}} {
     }
     set channel [open $path r]
     try {
-        set text [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
 
+proc noise::read_spectrum {path {column 1}} {
+    check_column $column
+    parse_spectrum [read_text $path] $column $path
+}
+
+# Text whose first line is line first_line of path, for the messages
+proc noise::parse_spectrum {text column path {first_line 1}} {
+    check_column $column
     set spectrum {}
     set width 0
-    set line_number 0
+    set line_number [expr {$first_line - 1}]
     foreach line [split $text \n] {
         incr line_number
         set tokens [regexp -all -inline {\S+} $line]
