@@ -72,7 +72,7 @@ proc loop::polar {points} {
 }
 
 # Worst margin over every downward unity crossing, interpolated in log
-# magnitude, and the valley margin below the last crossing
+# magnitude, and the valley margin wherever the gain exceeds unity
 proc loop::margin {points} {
     set curve [polar $points]
     set dc_phase [lindex $curve 0 2]
