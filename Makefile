@@ -12,9 +12,9 @@ LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/l
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout plots typical check rangestep-corners range12-noise-check crossings clean
+.PHONY: all netlists layout model plots typical check rangestep-corners range12-noise-check crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,15 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 
 build/spice build/layout:
 	mkdir -p $@
+
+# NOISE MODEL
+MODEL_SOURCES := model/cowlrail_math.sv $(filter-out model/cowlrail_math.sv,$(wildcard model/*.sv))
+
+model: build/model/cowlrail_noise_model.vvp
+
+build/model/cowlrail_noise_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
 
 # LAYOUT
 # Magic exits with status 0 even when its script fails, so a missing GDS is the test
@@ -48,7 +57,7 @@ clean:
 # MAIN JOB: every bench once at the typical corner
 BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/cowlrail.toml)
 
-typical: netlists layout
+typical: netlists layout model
 	@for bench in $(BENCHES); do signoff sim signoff/cowlrail.toml $$bench --corner tt || exit 1; done
 
 # RECORDED SWEEPS: range steps at the extreme corners, outside CI
@@ -84,7 +93,7 @@ build/crossings/%.done: netlists
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists layout
+check: netlists layout model
 	@status=0; \
 	tclsh tests/run.tcl > build/tests.log 2>&1 || status=1; \
 	cat build/tests.log; \
