@@ -75,7 +75,7 @@ module cowlrail_noise_model;
   endtask
 
   // READING
-  // The first 18 names are noise levels and slopes, which may be zero
+  // Noise levels and slopes come first, and they may be zero
   string names [COUNT];
   real value [COUNT];
   bit [COUNT-1:0] seen;
@@ -102,7 +102,8 @@ module cowlrail_noise_model;
           $fatal(1, "parameter %s is not finite", key);
         if (number < 0.0)
           $fatal(1, "parameter %s is negative (%g)", key, number);
-        if (index >= 18 && number == 0.0)
+        if (index >= 18 && number == 0.0 && names[index] != "load_conductance"
+            && names[index] != "esr")
           $fatal(1, "parameter %s is zero", key);
         seen[index] = 1'b1;
         value[index] = number;
@@ -159,7 +160,7 @@ module cowlrail_noise_model;
       line_number++;
       key = "";
       fields = $sscanf(line, "%s = %f %s", key, number, extra);
-      if (key == "")
+      if (key == "" || key.substr(0, 0) == "#")
         continue;
       if (fields != 2)
         $fatal(1, "%s line %0d is not \"name = number\": %s", path, line_number, line);

@@ -10,14 +10,19 @@ set model [file join $root build model cowlrail_noise_model.vvp]
 set cout 1e-6
 set esr 0.1
 
+# Parameters that every deck gets after the header
+set deck_parameters [dict create cout $cout esr $esr]
+
 # DECKS
 # Each template is a plain deck; the corner's header and the cells go in
 # after its title line, and relative includes are resolved against tb/model.
 proc write_deck {name folder header netlist} {
-    global templates cout esr
+    global templates deck_parameters
     set lines [split [string trimright [noise::read_text [file join $templates $name.spice]]] \n]
-    set deck [list [lindex $lines 0] ".include $header" ".include $netlist" \
-            ".param cout=$cout esr=$esr"]
+    set deck [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    dict for {key value} $deck_parameters {
+        lappend deck ".param $key=$value"
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]
                 && [file pathtype $path] eq "relative"} {
@@ -92,6 +97,17 @@ if {[catch {
         }
     }
     set folder $env(SIGNOFF_DIR)
+
+    # The header sets iload only when a row or --at names it
+    if {[info exists env(SIGNOFF_ILOAD)]} {
+        set iload $env(SIGNOFF_ILOAD)
+    } else {
+        set iload 0.01
+        dict set deck_parameters iload $iload
+    }
+    if {![string is double -strict $iload] || $iload <= 0} {
+        error "load current \"$iload\" is not a positive number"
+    }
     if {![file isfile $model]} {
         error "no model at $model (make model)"
     }
@@ -109,6 +125,11 @@ if {[catch {
     foreach {name outputs} $decks {
         foreach output $outputs {
             file delete [file join $folder $output]
+        }
+        # The pass device carries the divider and bleed currents on top of the load
+        if {$name eq "pass"} {
+            dict set deck_parameters pass_current [expr {$iload
+                    + 1e-6 * ([figure $figures divider_ua] + [figure $figures bleed_ua])}]
         }
         write_deck $name $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
         set figures [dict merge $figures [run_deck $name $folder $outputs]]

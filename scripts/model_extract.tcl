@@ -91,7 +91,7 @@ proc model::magnitude {a} {
 
 # 1 + j f / corner
 proc model::first_order {frequency corner} {
-    list 1.0 [expr {$frequency / $corner}]
+    list 1.0 [expr {double($frequency) / $corner}]
 }
 
 # FIRST-ORDER SECTIONS
@@ -153,17 +153,36 @@ proc model::crossing {points level} {
     error "transfer never falls below $level"
 }
 
+# True once every value has moved by less than a part in 1e9 since the last
+# pass. The fits below run their passes until then.
+proc model::settled {name values pass} {
+    upvar 1 $name previous
+    set done [expr {[llength $previous] == [llength $values]}]
+    foreach old $previous new $values {
+        if {$old eq "" || abs($new - $old) > 1e-9 * abs($new)} {
+            set done 0
+        }
+    }
+    if {!$done && $pass >= 50} {
+        error "the fit did not settle in 50 passes"
+    }
+    set previous $values
+    return $done
+}
+
 # ERROR AMPLIFIER
 # A(f) = A0 (1 + j f/fz) / ((1 + j f/fp) (1 + j f/fg)), with the pass gate's
-# pole fg. Each estimate divides out the others, and three passes make the
-# fit exact for a transfer of that form.
+# pole fg. Each estimate divides out the others, and the passes go on until
+# the values settle, so the fit is exact for a transfer of that form.
 proc model::fit_error_amp {points} {
     set first [lindex $points 0]
     set gain [magnitude [lrange $first 1 2]]
     set pole_point [crossing $points [expr {$gain / sqrt(2)}]]
+    set pole 1.0
     set zero [expr {1e300}]
     set gate_pole [expr {1e300}]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    set values {}
+    for {set pass 0} {![settled values [list $gain $pole $zero $gate_pole] $pass]} {incr pass} {
         # Dominant pole from A0 / A = 1 + j f / fp
         lassign $pole_point frequency re im
         set rest [lead_lag_value $frequency $zero $gate_pole]
@@ -201,7 +220,8 @@ proc model::fit_boost {points} {
     set zero 1.0
     set pole 1.0
     set bandwidth [expr {1e300}]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    set values {}
+    for {set pass 0} {![settled values [list $zero $pole $bandwidth] $pass]} {incr pass} {
         set normalise [list apply {{bandwidth frequency value} {
             model::multiply $value [model::first_order $frequency $bandwidth]
         }} $bandwidth]
@@ -237,7 +257,10 @@ proc model::fit_boost {points} {
 proc model::fit_divider {points} {
     set first [lindex $points 0]
     set ratio [magnitude [lrange $first 1 2]]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    set zero 1.0
+    set pole 1.0
+    set values {}
+    for {set pass 0} {![settled values [list $ratio $zero $pole] $pass]} {incr pass} {
         set normalise [list apply {{ratio frequency value} {
             model::divide $value [list $ratio 0.0]
         }} $ratio]
@@ -264,6 +287,10 @@ proc model::fit_noise {spectrum {f1 10} {f2 100} {fw 1e6}} {
     set p1 [expr {[lindex [point_at $spectrum $f1] 1] ** 2}]
     set p2 [expr {[lindex [point_at $spectrum $f2] 1] ** 2}]
     set pw [expr {[lindex [point_at $spectrum $fw] 1] ** 2}]
+
+    if {$p2 > (1 + $flicker_floor) * $p1 || $pw > (1 + $flicker_floor) * $p2} {
+        error "the density rises between $f1 Hz, $f2 Hz and $fw Hz"
+    }
 
     set white_power $pw
     set flicker_power 0.0
@@ -308,7 +335,7 @@ proc model::unshape {spectrum corner} {
     foreach point $spectrum {
         lassign $point frequency density
         lappend result [list $frequency \
-                [expr {$density * hypot(1.0, $frequency / $corner)}]]
+                [expr {$density * hypot(1.0, double($frequency) / $corner)}]]
     }
     return $result
 }

@@ -14,10 +14,10 @@ vsink rail18 isink 0
 xea vin 0 inp inn out ibea hold cowlrail_ea
 xpass vin out vout cowlrail_pass
 
-* DC SERVO AT 10 MA
+* DC SERVO AT THE LOAD CURRENT
 * The loop closes through a 1e9 H inductor, so every analysis above 1 mHz
 * sees the amplifier open at its regulating operating point.
-rload vout 0 180
+rload vout 0 {1.8/iload}
 cload vout 0 1u
 rtop vout fb 100k
 rbot fb 0 200k

@@ -1,6 +1,7 @@
-cowlrail model parameters: pass device at 10 mA
+cowlrail model parameters: pass device at the load current
 
-* The drain sits at the 1.8 V output, and the gate source is set for 10 mA.
+* The drain sits at the 1.8 V output, and the gate source is set for the load
+* current plus the divider and bleed currents.
 * The drain current flows through a sense source, and a current-controlled
 * voltage source turns it into a noise output of 1 V/A.
 vsup vin 0 {vdd}
@@ -9,24 +10,25 @@ vd drain_sense 0 1.8
 vsense vout drain_sense 0
 hsense sense 0 vsense 1
 xpass vin gate vout cowlrail_pass
+.csparam drain_target_ma = {1e3*pass_current}
 
 .control
 dc vsg 0.6 2.0 1m
 let drain_ma = 1e3*i(vsense)
 let vsg_swept = v(vin) - v(gate)
-meas dc vsg_10ma find vsg_swept when drain_ma=10 cross=1
-alter vsg dc = $&vsg_10ma
+meas dc vsg_load find vsg_swept when drain_ma=drain_target_ma cross=1
+alter vsg dc = $&vsg_load
 op
 let drain_ma = 1e3*i(vsense)
 echo "pass_drain_ma = $&drain_ma"
-echo "pass_vsg_v = $&dc1.vsg_10ma"
+echo "pass_vsg_v = $&dc1.vsg_load"
 
 * gm and gds from small steps of gate and drain
-alter vsg dc = $&dc1.vsg_10ma + 1m
+alter vsg dc = $&dc1.vsg_load + 1m
 op
 let gm_ms = (i(vsense) - op1.i(vsense))/1e-3*1e3
 echo "pass_gm_ms = $&gm_ms"
-alter vsg dc = $&dc1.vsg_10ma
+alter vsg dc = $&dc1.vsg_load
 alter vd dc = 1.81
 op
 let ro_ohm = 0.01/abs(op1.i(vsense) - i(vsense))

@@ -1,4 +1,4 @@
-cowlrail model comparison: transistor output noise, 1.8 V range, 10 mA
+cowlrail model comparison: transistor output noise, 1.8 V range
 .include ../../spice/cowlrail.spice
 
 * SUPPLY, REFERENCE, RANGE
@@ -13,7 +13,7 @@ rrange vrangesrc range 10k
 xdut vin 0 ref range vout cowlrail
 cout vout vesr {cout}
 resr vesr 0 {esr}
-iload vout 0 10m
+iload vout 0 {iload}
 
 .control
 op
