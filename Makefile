@@ -12,7 +12,7 @@ LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/l
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout model plots typical check rangestep-corners range12-noise-check crossings clean
+.PHONY: all netlists layout model model-sweeps plots typical check rangestep-corners range12-noise-check crossings clean
 
 all: netlists layout model
 
@@ -72,6 +72,25 @@ range12-noise-check: netlists
 	cd build/range12 && patch -s -p1 < tests/cases/range12_switch_as_resistor.patch && $(MAKE) -s netlists
 	signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0 --schematic
 	cd build/range12 && signoff sim signoff/cowlrail.toml noise --corner tt --at sel18=0 --schematic
+
+# MODEL SWEEPS, outside CI: fresh block simulations at tt for each point
+MODEL_LOADS = 0.0001 0.001 0.005 0.01 0.02
+MODEL_TEMPS = -40 0 27 85 125
+MODEL_RUN = build/signoff/cowlrail.sim.model/spec/model
+
+model-sweeps: netlists layout model
+	rm -rf build/model-sweeps && mkdir -p build/model-sweeps
+	@for load in $(MODEL_LOADS); do \
+	    signoff sim signoff/cowlrail.toml model --corner tt --at iload=$$load \
+	        > build/model-sweeps/load_$$load.sim 2>&1 || { cat build/model-sweeps/load_$$load.sim; exit 1; }; \
+	    cp $(MODEL_RUN)/tt_iload_$$load/command.log build/model-sweeps/load_$$load.log || exit 1; \
+	done
+	@for temp in $(MODEL_TEMPS); do \
+	    signoff sim signoff/cowlrail.toml model --corner tt --at iload=0.01 --at temp=$$temp \
+	        > build/model-sweeps/temp_$$temp.sim 2>&1 || { cat build/model-sweeps/temp_$$temp.sim; exit 1; }; \
+	    cp $(MODEL_RUN)/tt_iload_0.01_temp_$$temp.0/command.log build/model-sweeps/temp_$$temp.log || exit 1; \
+	done
+	tclsh scripts/model_sweeps.tcl build/model-sweeps doc/model_sweeps.rst
 
 # CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
 CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives

@@ -197,7 +197,6 @@ module cowlrail_noise_model;
       $fatal(1, "no +parameters=FILE given");
     read_parameters(parameter_path);
 
-    crossover_hz = 0.0;
     for (int k = 0; k < POINTS; k++) begin
       frequency = (k == POINTS - 1) ? F_HIGH : F_LOW * $pow(10.0, real'(k) / PER_DECADE);
       #1;
@@ -213,9 +212,6 @@ module cowlrail_noise_model;
       own[k] = ref_power;
       if (!is_finite(out_total))
         $fatal(1, "output density is not finite at %g Hz", frequency);
-      if (k > 0 && crossover_hz == 0.0 && magnitude_squared(t_re, t_im) < 1.0 && previous_t >= 1.0)
-        crossover_hz = frequency;
-      previous_t = magnitude_squared(t_re, t_im);
     end
 
     total_power = 0.0;
@@ -230,6 +226,19 @@ module cowlrail_noise_model;
     end
     if (ref_own_power <= 0.0)
       $fatal(1, "the reference has no noise of its own");
+
+    // Loop crossover, searched up to 10 MHz because it can lie above the band
+    crossover_hz = 0.0;
+    previous_t = 0.0;
+    for (int k = 0; k <= 6 * PER_DECADE && crossover_hz == 0.0; k++) begin
+      frequency = F_LOW * $pow(10.0, real'(k) / PER_DECADE);
+      #1;
+      if (k > 0 && magnitude_squared(t_re, t_im) < 1.0 && previous_t >= 1.0)
+        crossover_hz = frequency;
+      previous_t = magnitude_squared(t_re, t_im);
+    end
+    if (crossover_hz == 0.0)
+      $fatal(1, "the loop gain does not cross unity between 10 Hz and 10 MHz");
 
     $display("model_uvrms = %.6g", 1e6 * $sqrt(total_power));
     $display("model_ref_ratio = %.6g", $sqrt(source_power[0] / ref_own_power));

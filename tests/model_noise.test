@@ -77,7 +77,7 @@ customMatch within {apply {{expected actual} {
 }}}
 
 # KNOWN ANSWERS
-# flat_loop.txt has a loop gain near 1e8 and beta = 1 with the reference's
+# flat_loop.txt has a loop gain above 1e4 over the band and beta = 1, with the reference's
 # 50 nV/rtHz alone, so the output is the reference itself.
 
 test flat-total {white reference through beta = 1} -body {
@@ -111,7 +111,7 @@ test aux-flicker {kit-like flicker slope through beta = 1} -body {
     }] model_uvrms
 } -match within -result [expr {1e6 * sqrt(1e-12 * (pow(1e5, 0.12) - pow(10, 0.12)) / 0.12)}]
 
-test pass-divided {drain noise through Zout / (1 + T) is negligible at a loop gain of 1e8} -body {
+test pass-divided {drain noise through Zout / (1 + T) is negligible at a loop gain above 1e4} -body {
     set path [variant flat_loop.txt pass.txt {pass_white {pass_white = 1e-9}}]
     expr {[model_figure $path model_uvrms] - [model_figure [case flat_loop.txt] model_uvrms]}
 } -match within -result 0.0
