@@ -21,6 +21,7 @@ bload vout 0 i = (1e-4 + 19.9e-3*v(step))*max(v(vout), 0)/(1.2*(1 + 0.5*sel18))
 .control
 save v(vout)
 tran 0.2u 7m 0 0.2u
+wrdata loadstep.txt v(vout)
 meas tran before find v(vout) at=0.99m
 meas tran droop_low min v(vout) from=1m to=4m
 meas tran loaded find v(vout) at=3.99m

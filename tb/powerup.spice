@@ -24,6 +24,7 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 .control
 save v(vsup) v(vout) v(nominal) i(vsup) v(xdut.xcore.refss)
 run
+wrdata powerup.txt v(vsup) v(vout)
 let tramp = ramp*1e-6
 let tend = tramp + 12e-3
 let nominal = v(nominal)[0]

@@ -22,6 +22,7 @@ let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "ibias_ua = $&ibias_ua"
 ac dec 20 1 10meg
 let rejection = -20*log10(mag(v(vout)/v(vin)))
+wrdata psrr.txt rejection
 meas ac psrr_db find rejection at=10k
 meas ac psrr_10hz_db find rejection at=10
 meas ac psrr_1k_db find rejection at=1k
