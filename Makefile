@@ -12,7 +12,7 @@ LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/l
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout model model-sweeps plots typical check rangestep-corners range12-noise-check crossings clean
+.PHONY: all netlists layout model model-sweeps plots datasheet plot-tools typical check rangestep-corners range12-noise-check crossings clean
 
 all: netlists layout model
 
@@ -50,6 +50,76 @@ plots: $(PLOTS)
 
 doc/%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# DATASHEET PLOTS, from fresh runs on the extracted core
+# Every run of one bench shares signoff's output folder, so one rule runs all
+# of a bench's points in a single signoff sim. SIM_JOBS caps the simulations
+# that signoff runs at once.
+SIM_JOBS ?= 2
+DATASHEET := build/datasheet
+COLLECT := tclsh scripts/datasheet_collect.tcl -j $(SIM_JOBS)
+DRAW := tclsh scripts/datasheet_plot.tcl
+SIM_INPUTS := $(NETLISTS) $(LAYOUTS) spice/cowlrail.spice signoff/cowlrail.toml signoff/cowlrail.limits.toml \
+	scripts/datasheet_collect.tcl
+DRAW_INPUTS := scripts/datasheet_plot.tcl plots/style.gp
+DATASHEET_PLOTS := $(addprefix doc/plot_,noise_density.png loop.png psrr.png loadstep.png powerup.png)
+
+NOISE_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/noise/$(corner)_iload_0.01_sel18_1.0.txt)
+LOOP_RUNS := $(foreach load,0.0001 0.02,$(DATASHEET)/loop/tt_iload_$(load)_sel18_1.0.txt)
+PSRR_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/psrr/$(corner)_iload_0.01_sel18_1.0_vdd_2.5.txt)
+LOADSTEP_RUNS := $(foreach range,0.0 1.0,$(DATASHEET)/loadstep/tt_sel18_$(range).txt)
+POWERUP_RUNS := $(foreach range,0.0 1.0,$(DATASHEET)/powerup/tt_iload_0.01_ramp_us_100.0_range_open_0.0_sel18_$(range).txt)
+
+# Series of the noise plot, LABEL FILE COLUMN each, the label quoted
+NOISE_SERIES = \
+	"tt, 27 C, 3.3 V" $(word 1,$(NOISE_RUNS)) 1 \
+	"ss_cold, -40 C, 2.5 V" $(word 2,$(NOISE_RUNS)) 1 \
+	"ff_hot, 125 C, 3.6 V" $(word 3,$(NOISE_RUNS)) 1
+NOISE_EXTRA ?=
+
+datasheet: plots $(DATASHEET_PLOTS)
+
+plot-tools:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && \
+	    apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null; }
+	@command -v gnuplot > /dev/null || { echo "gnuplot is missing and did not install"; exit 1; }
+
+$(NOISE_RUNS) &: tb/noise.spice scripts/noise_post.tcl $(SIM_INPUTS)
+	$(COLLECT) noise noise_vout.txt $(DATASHEET)/noise --corner tt,ss_cold,ff_hot --at iload=0.01 --at sel18=1
+
+$(LOOP_RUNS) &: tb/loop.spice scripts/loop_margin.tcl $(SIM_INPUTS)
+	$(COLLECT) loop loop.txt $(DATASHEET)/loop --corner tt --at iload=0.0001,0.02 --at sel18=1
+
+$(PSRR_RUNS) &: tb/psrr.spice $(SIM_INPUTS)
+	$(COLLECT) psrr psrr.txt $(DATASHEET)/psrr --corner tt,ss_cold,ff_hot --at vdd=2.5 --at iload=0.01 --at sel18=1
+
+$(LOADSTEP_RUNS) &: tb/loadstep.spice $(SIM_INPUTS)
+	$(COLLECT) loadstep loadstep.txt $(DATASHEET)/loadstep --corner tt --at sel18=0,1
+
+$(POWERUP_RUNS) &: tb/powerup.spice $(SIM_INPUTS)
+	$(COLLECT) powerup powerup.txt $(DATASHEET)/powerup --corner tt \
+	    --at iload=0.01 --at sel18=0,1 --at ramp_us=100 --at range_open=0
+
+doc/plot_noise_density.png: $(NOISE_RUNS) $(wildcard $(NOISE_EXTRA)) plots/noise_density.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench noise -key "1.8 V range, 10 mA" -log xy plots/noise_density.gp $@ $(NOISE_SERIES) $(NOISE_EXTRA)
+
+doc/plot_loop.png: $(LOOP_RUNS) plots/loop.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench loop -key "tt, 1.8 V range" -log x plots/loop.gp $@ \
+	    "0.1 mA load" $(word 1,$(LOOP_RUNS)) 1 "20 mA load" $(word 2,$(LOOP_RUNS)) 1
+
+doc/plot_psrr.png: $(PSRR_RUNS) plots/psrr.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench psrr -key "1.8 V range, 10 mA, 2.5 V input" -log x plots/psrr.gp $@ \
+	    "tt, 27 C" $(word 1,$(PSRR_RUNS)) 1 "ss_cold, -40 C" $(word 2,$(PSRR_RUNS)) 1 \
+	    "ff_hot, 125 C" $(word 3,$(PSRR_RUNS)) 1
+
+doc/plot_loadstep.png: $(LOADSTEP_RUNS) plots/loadstep.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench loadstep -key "tt, 0.1 mA to 20 mA at 1 ms, back at 4 ms" plots/loadstep.gp $@ \
+	    "1.2 V range" $(word 1,$(LOADSTEP_RUNS)) 1 "1.8 V range" $(word 2,$(LOADSTEP_RUNS)) 1
+
+doc/plot_powerup.png: $(POWERUP_RUNS) plots/powerup.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench powerup -key "tt, 10 mA, 100 us input ramp" plots/powerup.gp $@ \
+	    "VIN" $(word 2,$(POWERUP_RUNS)) 1 "VOUT, 1.8 V range" $(word 2,$(POWERUP_RUNS)) 2 \
+	    "VOUT, 1.2 V range" $(word 1,$(POWERUP_RUNS)) 2
 
 clean:
 	rm -rf build
