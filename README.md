@@ -243,6 +243,12 @@ Runs that CI leaves out:
   false thermal noise.
 - `make crossings` runs the crossings above and rewrites `doc/crossings.rst`.
 - `make plots` redraws the layout pictures in `doc/`.
+- `make datasheet` runs the noise, loop, supply-rejection, load-step and
+  power-up benches on the extracted core and draws the `doc/plot_*.png`
+  datasheet plots from them with gnuplot, which it installs when missing. Each
+  plot names the commit and bench that made it. More series can be laid over
+  the noise density with `NOISE_EXTRA`, as a quoted label, a wrdata file and
+  its value column (for example `NOISE_EXTRA='"model, tt" FILE 1'`).
 
 ## Layout of the repository
 
@@ -252,7 +258,8 @@ Runs that CI leaves out:
 | `spice/cowlrail.spice` | the level above the leaf cells |
 | `layout/` | Magic Tcl scripts of the drawn leaves |
 | `tb/` | ngspice testbenches, one per figure group |
-| `scripts/` | Tcl measurements (the noise integrator, the noise figures, the loop margin, bench times, the crossings record) and the layout picture script |
+| `scripts/` | Tcl measurements (the noise integrator, the noise figures, the loop margin, bench times, the crossings record, the datasheet data and plot drivers) and the layout picture script |
+| `plots/` | gnuplot scripts of the datasheet plots |
 | `tests/` | tcltest tests of the measurements, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings, outside CI |
