@@ -68,6 +68,7 @@ NOISE_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/noise/$(corner)_il
 LOOP_RUNS := $(foreach load,0.0001 0.02,$(DATASHEET)/loop/tt_iload_$(load)_sel18_1.0.txt)
 PSRR_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/psrr/$(corner)_iload_0.01_sel18_1.0_vdd_2.5.txt)
 LOADSTEP_RUNS := $(foreach range,0.0 1.0,$(DATASHEET)/loadstep/tt_sel18_$(range).txt)
+MODEL_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/model/$(corner).txt)
 POWERUP_RUNS := $(foreach range,0.0 1.0,$(DATASHEET)/powerup/tt_iload_0.01_ramp_us_100.0_range_open_0.0_sel18_$(range).txt)
 
 # Series of the noise plot, LABEL FILE COLUMN each, the label quoted
@@ -75,7 +76,10 @@ NOISE_SERIES = \
 	"tt, 27 C, 3.3 V" $(word 1,$(NOISE_RUNS)) 1 \
 	"ss_cold, -40 C, 2.5 V" $(word 2,$(NOISE_RUNS)) 1 \
 	"ff_hot, 125 C, 3.6 V" $(word 3,$(NOISE_RUNS)) 1
-NOISE_EXTRA ?=
+NOISE_EXTRA = \
+	"model, tt" $(word 1,$(MODEL_RUNS)) 1 \
+	"model, ss_cold" $(word 2,$(MODEL_RUNS)) 1 \
+	"model, ff_hot" $(word 3,$(MODEL_RUNS)) 1
 
 datasheet: plots $(DATASHEET_PLOTS)
 
@@ -86,6 +90,10 @@ plot-tools:
 
 $(NOISE_RUNS) &: tb/noise.spice scripts/noise_post.tcl $(SIM_INPUTS)
 	$(COLLECT) noise noise_vout.txt $(DATASHEET)/noise --corner tt,ss_cold,ff_hot --at iload=0.01 --at sel18=1
+
+$(MODEL_RUNS) &: scripts/model_bench.tcl scripts/model_extract.tcl $(wildcard tb/model/*.spice) \
+		build/model/cowlrail_noise_model.vvp $(SIM_INPUTS)
+	$(COLLECT) model model_density.txt $(DATASHEET)/model --corner tt,ss_cold,ff_hot
 
 $(LOOP_RUNS) &: tb/loop.spice scripts/loop_margin.tcl $(SIM_INPUTS)
 	$(COLLECT) loop loop.txt $(DATASHEET)/loop --corner tt --at iload=0.0001,0.02 --at sel18=1
@@ -100,7 +108,7 @@ $(POWERUP_RUNS) &: tb/powerup.spice $(SIM_INPUTS)
 	$(COLLECT) powerup powerup.txt $(DATASHEET)/powerup --corner tt \
 	    --at iload=0.01 --at sel18=0,1 --at ramp_us=100 --at range_open=0
 
-doc/plot_noise_density.png: $(NOISE_RUNS) $(wildcard $(NOISE_EXTRA)) plots/noise_density.gp $(DRAW_INPUTS) | plot-tools
+doc/plot_noise_density.png: $(NOISE_RUNS) $(MODEL_RUNS) plots/noise_density.gp $(DRAW_INPUTS) | plot-tools
 	$(DRAW) -bench noise -key "1.8 V range, 10 mA" -log xy plots/noise_density.gp $@ $(NOISE_SERIES) $(NOISE_EXTRA)
 
 doc/plot_loop.png: $(LOOP_RUNS) plots/loop.gp $(DRAW_INPUTS) | plot-tools

@@ -5,9 +5,10 @@ set output output
 set linetype 1 lc rgb "#1f5fa8" lw 1.6
 set linetype 2 lc rgb "#c8402a" lw 1.6
 set linetype 3 lc rgb "#2e8b3a" lw 1.6
-set linetype 4 lc rgb "#8a4fb0" lw 1.6 dt 2
-set linetype 5 lc rgb "#c08a10" lw 1.6 dt 2
-set linetype 6 lc rgb "#3a9ab0" lw 1.6 dt 2
+# Dashed copies of the first three, for a model over its simulation
+set linetype 4 lc rgb "#1f5fa8" lw 1.6 dt 2
+set linetype 5 lc rgb "#c8402a" lw 1.6 dt 2
+set linetype 6 lc rgb "#2e8b3a" lw 1.6 dt 2
 set linetype cycle 6
 
 set grid xtics ytics mxtics lc rgb "#d8d8d8" lw 0.6
