@@ -76,10 +76,11 @@ NOISE_SERIES = \
 	"tt, 27 C, 3.3 V" $(word 1,$(NOISE_RUNS)) 1 \
 	"ss_cold, -40 C, 2.5 V" $(word 2,$(NOISE_RUNS)) 1 \
 	"ff_hot, 125 C, 3.6 V" $(word 3,$(NOISE_RUNS)) 1
-NOISE_EXTRA = \
+NOISE_MODEL = \
 	"model, tt" $(word 1,$(MODEL_RUNS)) 1 \
 	"model, ss_cold" $(word 2,$(MODEL_RUNS)) 1 \
 	"model, ff_hot" $(word 3,$(MODEL_RUNS)) 1
+NOISE_EXTRA ?=
 
 datasheet: plots $(DATASHEET_PLOTS)
 
@@ -108,8 +109,8 @@ $(POWERUP_RUNS) &: tb/powerup.spice $(SIM_INPUTS)
 	$(COLLECT) powerup powerup.txt $(DATASHEET)/powerup --corner tt \
 	    --at iload=0.01 --at sel18=0,1 --at ramp_us=100 --at range_open=0
 
-doc/plot_noise_density.png: $(NOISE_RUNS) $(MODEL_RUNS) plots/noise_density.gp $(DRAW_INPUTS) | plot-tools
-	$(DRAW) -bench noise -key "1.8 V range, 10 mA" -log xy plots/noise_density.gp $@ $(NOISE_SERIES) $(NOISE_EXTRA)
+doc/plot_noise_density.png: $(NOISE_RUNS) $(MODEL_RUNS) $(wildcard $(NOISE_EXTRA)) plots/noise_density.gp $(DRAW_INPUTS) | plot-tools
+	$(DRAW) -bench noise -key "1.8 V range, 10 mA" -log xy plots/noise_density.gp $@ $(NOISE_SERIES) $(NOISE_MODEL) $(NOISE_EXTRA)
 
 doc/plot_loop.png: $(LOOP_RUNS) plots/loop.gp $(DRAW_INPUTS) | plot-tools
 	$(DRAW) -bench loop -key "tt, 1.8 V range" -log x plots/loop.gp $@ \

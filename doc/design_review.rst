@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who had no part in it, working
 from the specification and the plan alone. A second review of the plan added two
 cases (14 and 15). The review of the built design gave 16 to 23, 24 came up
 during the repairs, and a reviewer who had no part in the repairs read the
-changed blocks against the specification (25 to 34). Each finding below is kept with the test or run that now covers it.
+changed blocks against the specification (25 to 34). The crossings gave 35
+to 37, and the noise model 38 to 40. Each finding below is kept with the test
+or run that now covers it.
 Findings 1 to 15 were judged on the schematic. From 16 on, a figure names its
 run. Runs marked extracted simulate cowlrail_ea, cowlrail_aux and
 cowlrail_fbnet from their drawn layouts, with the pass device and the bias on
@@ -292,3 +294,35 @@ the schematic.
      - Open, with ``startup_dip``. The soft-start capacitor charges while VIN
        is still too low for the amplifiers' NMOS input pairs.
      - ``make crossings`` (schematic); open item ``crossings_startup``.
+   * - 38
+     - The kit's 5 V devices fall as 1/f^0.88 to 1/f^0.89, so a pure 1/f
+       flicker fit at 10 Hz reads the integrated noise 12 to 13% low, and a
+       parameter list without the reference resistor leaves out about 4% of
+       the output noise power.
+     - serious
+     - The model fits each amplifier's input noise as a white level plus a
+       flicker level and slope from 10 Hz and 100 Hz, with the white level at
+       1 MHz, and carries the reference resistor, R3, the divider and the
+       pass device as their own sources. The fitted slopes are 0.89 for the
+       auxiliary amplifier and 0.81 for the EA at tt.
+     - Known-answer tests ``noise-slope``, ``noise-pure-1f`` and
+       ``aux-flicker`` (``tests/model_extract.test``,
+       ``tests/model_noise.test``); row ``model_agreement`` (extracted core,
+       at most 3.1% at every corner).
+   * - 39
+     - The EA's input noise carries R_x's thermal noise as a bump from a few
+       hundred Hz to about 10 kHz, so a flicker point at 1 kHz gives a slope
+       near 0.6.
+     - minor
+     - Flicker points at 10 Hz and 100 Hz. The model leaves the bump out and
+       reads about 3% below the transistors.
+     - Row ``model_agreement``; design note "Flicker points of the error
+       amplifier".
+   * - 40
+     - The kit gives the conducting native switches in the bias block (MSW,
+       MFB1) NaN channel noise, so neither the bias block's .noise nor the
+       regulator's total includes it.
+     - minor
+     - Not mended (kit). Both switches show 240 Ohm at tt, which would add
+       2.8 nV/rtHz at the EA input, below 1% of the EA's white noise power.
+     - Design note "No block figure for the bias noise".

@@ -56,11 +56,7 @@ proc variant {base name changes} {
     dict for {key line} $changes {
         lappend lines $line
     }
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    makeFile [join $lines \n] $name
 }
 
 proc model_figure {path name} {
@@ -118,7 +114,7 @@ test pass-divided {drain noise through Zout / (1 + T) is negligible at a loop ga
 
 # INTEGRATION AGAINST THE TCL INTEGRATOR
 test integral-tt {the model's integral against noise::integrate on its own density} -body {
-    set density [file join [temporaryDirectory] tt_density.txt]
+    set density [makeFile "" tt_density.txt]
     lassign [run_model +parameters=[case tt_parameters.txt] +density=$density] code output
     set model_rms [expr {1e-6 * [figure $output model_uvrms]}]
     set tcl_rms [noise::integrate [noise::read_spectrum $density 1]]
@@ -126,7 +122,7 @@ test integral-tt {the model's integral against noise::integrate on its own densi
 } -result 1
 
 test integral-reference {the reference share against noise::integrate on its column} -body {
-    set density [file join [temporaryDirectory] tt_density.txt]
+    set density [makeFile "" reference_density.txt]
     lassign [run_model +parameters=[case tt_parameters.txt] +density=$density] code output
     set total [noise::integrate [noise::read_spectrum $density 1]]
     set reference [noise::integrate [noise::read_spectrum $density 2]]
@@ -183,4 +179,5 @@ test zero-pole {a pole at zero frequency} -body {
     run_model +parameters=[variant tt_parameters.txt zero.txt {ea_pole_hz {ea_pole_hz = 0}}]
 } -match glob -result {1 *is zero*}
 
+file delete $model
 cleanupTests

@@ -176,11 +176,13 @@ are simulated from their SPICE netlists.
 | Bias final error after ramp (%) | within 2 | -0.001 | 0.000 to 0.003 | -0.003 to 0.000 | schematic | met |
 | Pass device ro (Ohm) and Ron (Ohm) | at least 600, at most 10 | 728, 4.28 | 744, 4.07 | 699, 4.67 | schematic | met |
 | Reference resistor density (nV/rtHz) | 48.8 to 50.8 | 49.8 | | | schematic | met |
-| Model against transistors (%) | within 20 | | | | | open: no model yet |
+| Model against transistors, integrated noise (%) | at most 20 | 2.99 | 2.94 | 3.08 | model and extracted core | met |
+| Model reference ratio, 1.8 V, 10 mA | at most 0.4 | 0.223 | 0.224 | 0.223 | model | met |
 
-The planted fault (C4 returned to FBO in the feedback network schematic and script)
-fails `ref_ratio`, and the planted auxiliary pair with swapped gates fails
-LVS, as their `[[fault]]` entries expect. The three leaf configurations end in
+The planted faults fail as their `[[fault]]` entries expect: C4 returned to
+FBO in the feedback network fails `ref_ratio`, C3 and C4 exchanged (A_fb
+falls to 1.25) fails the model's `model_ref_ratio`, and the auxiliary pair
+with swapped gates fails LVS. The three leaf configurations end in
 SIGNOFF PASS with zero DRC errors in both decks, an exact LVS match, and their
 one block row. The regulator ends in SIGNOFF OPEN, with `startup_dip` and
 `model_agreement` open.
@@ -212,11 +214,26 @@ each is listed in `signoff/pending`:
   R and C, where the REFSS ramp is also 0.79 ms (limit 1 ms), and 1.1% to
   28.5% at three more crossings.
 
+### Noise model
+
+`model/` holds a real-number SystemVerilog model of the integrated output
+noise, one module a file, run in Icarus. The `model` bench
+(`scripts/model_bench.tcl`) simulates the reference resistor, the EA, the
+auxiliary amplifier, the feedback network and the pass device at the corner
+it is given, fits each block's parameters (`scripts/model_extract.tcl`),
+runs the model, and runs the transistor `.noise` of the whole regulator at
+the same corner. It prints `noise_error_pct`, the model's reference ratio and
+each source's share. `make model-sweeps` records the noise against load
+current and temperature at tt in `doc/model_sweeps.rst`. The datasheet is
+`doc/datasheet.rst`.
+
 ## Tools
 
 The project needs the sign-off command `signoff` (installed with the machine,
-see `signoff help`), xschem, ngspice, Magic, Netgen, KLayout, tclsh, make,
-rsync, patch and the sky130A kit under `$PDK_ROOT`. `make plots` also needs
+see `signoff help`), xschem, ngspice, Magic, Netgen, KLayout, Icarus Verilog
+(`iverilog`, `vvp`), tclsh, make, rsync, patch and the sky130A kit under
+`$PDK_ROOT`. `make datasheet` also needs Debian's gnuplot-nox, which it
+installs when missing. `make plots` also needs
 `$PYTHON_EXE` with the klayout module. `signoff` runs every bench at the
 typical, slow and fast corners, checks DRC, LVS and extraction of the drawn
 leaves, and judges each figure against the rows in `signoff/`. Its last line
@@ -243,10 +260,13 @@ Runs that CI leaves out:
   false thermal noise.
 - `make crossings` runs the crossings above and rewrites `doc/crossings.rst`.
 - `make plots` redraws the layout pictures in `doc/`.
+- `make model-sweeps` runs the model bench at tt for five load currents and
+  five temperatures and rewrites `doc/model_sweeps.rst`.
 - `make datasheet` runs the noise, loop, supply-rejection, load-step and
   power-up benches on the extracted core and draws the `doc/plot_*.png`
   datasheet plots from them with gnuplot, which it installs when missing. Each
-  plot names the commit and bench that made it. More series can be laid over
+  plot names the commit and bench that made it. The noise plot carries the
+  model bench's density at each corner, dashed, and more series can be laid over
   the noise density with `NOISE_EXTRA`, as a quoted label, a wrdata file and
   its value column (for example `NOISE_EXTRA='"model, tt" FILE 1'`).
 
@@ -257,10 +277,11 @@ Runs that CI leaves out:
 | `xschem/` | leaf schematics and symbols |
 | `spice/cowlrail.spice` | the level above the leaf cells |
 | `layout/` | Magic Tcl scripts of the drawn leaves |
-| `tb/` | ngspice testbenches, one per figure group |
+| `tb/` | ngspice testbenches, one per figure group, and in `tb/model/` the block decks of the model bench |
+| `model/` | the SystemVerilog noise model |
 | `scripts/` | Tcl measurements (the noise integrator, the noise figures, the loop margin, bench times, the crossings record, the datasheet data and plot drivers) and the layout picture script |
 | `plots/` | gnuplot scripts of the datasheet plots |
 | `tests/` | tcltest tests of the measurements, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings, outside CI |
-| `doc/` | design review table, design notes, crossings record and layout pictures |
+| `doc/` | datasheet and its plots, design review table, design notes, crossings record, model sweeps and layout pictures |
