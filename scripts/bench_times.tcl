@@ -18,7 +18,12 @@ foreach bench [lsort [glob -nocomplain -type d -directory $spec *]] {
     set seconds 0
     set runs 0
     foreach run [glob -nocomplain -type d -directory $bench *] {
+        # A command bench has no deck of its own; its header is written
+        # just before the command starts
         set deck [file join $run run.sp]
+        if {![file exists $deck]} {
+            set deck [file join $run header.spice]
+        }
         if {![file exists $deck]} {
             continue
         }

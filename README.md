@@ -111,7 +111,7 @@ core. The pass device and the bias stay schematic.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-57faed1 (`signoff run` on each configuration in `signoff/`), at tt (3.3 V,
+02d5ce8 (`signoff run` on each configuration in `signoff/`), at tt (3.3 V,
 27 C), ss_cold (ss, 2.5 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C,
 low R and C). Where a row runs several loads, ranges or ramps, a cell gives
 the least and greatest value at that corner. A blank cell is a corner that the
@@ -176,7 +176,7 @@ are simulated from their SPICE netlists.
 | Bias final error after ramp (%) | within 2 | -0.001 | 0.000 to 0.003 | -0.003 to 0.000 | schematic | met |
 | Pass device ro (Ohm) and Ron (Ohm) | at least 600, at most 10 | 728, 4.28 | 744, 4.07 | 699, 4.67 | schematic | met |
 | Reference resistor density (nV/rtHz) | 48.8 to 50.8 | 49.8 | | | schematic | met |
-| Model against transistors, integrated noise (%) | at most 20 | 2.99 | 2.94 | 3.08 | model and extracted core | met |
+| Model against transistors, integrated noise (%) | at most 20 | 2.99 | 2.94 | 3.07 | model and extracted core | met |
 | Model reference ratio, 1.8 V, 10 mA | at most 0.4 | 0.223 | 0.224 | 0.223 | model | met |
 
 The planted faults fail as their `[[fault]]` entries expect: C4 returned to
@@ -184,8 +184,8 @@ FBO in the feedback network fails `ref_ratio`, C3 and C4 exchanged (A_fb
 falls to 1.25) fails the model's `model_ref_ratio`, and the auxiliary pair
 with swapped gates fails LVS. The three leaf configurations end in
 SIGNOFF PASS with zero DRC errors in both decks, an exact LVS match, and their
-one block row. The regulator ends in SIGNOFF OPEN, with `startup_dip` and
-`model_agreement` open.
+one block row. The regulator ends in SIGNOFF OPEN, with `startup_dip` the
+one row open.
 
 The range-step bench runs at tt in CI. `make rangestep-corners` ran it at
 ss_cold and ff_hot on the extracted core of commit 57faed1. The 1.2 V to
