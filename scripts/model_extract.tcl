@@ -16,13 +16,7 @@ namespace eval model {
 # wrdata of one complex vector: frequency, real part, imaginary part
 proc model::parse_transfer {text path} {
     set transfer {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] == 0} {
-            continue
-        }
+    foreach {line_number tokens} [noise::rows $text] {
         set where "at $path line $line_number"
         if {[llength $tokens] != 3} {
             error "garbled line $where: [llength $tokens] columns,\

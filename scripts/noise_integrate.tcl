@@ -71,18 +71,26 @@ proc noise::read_spectrum {path {column 1}} {
     parse_spectrum [read_text $path] $column $path
 }
 
+# Line number and whitespace-separated tokens of each line that is not blank
+proc noise::rows {text {first_line 1}} {
+    set rows {}
+    set line_number [expr {$first_line - 1}]
+    foreach line [split $text \n] {
+        incr line_number
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens]} {
+            lappend rows $line_number $tokens
+        }
+    }
+    return $rows
+}
+
 # Text whose first line is line first_line of path, for the messages
 proc noise::parse_spectrum {text column path {first_line 1}} {
     check_column $column
     set spectrum {}
     set width 0
-    set line_number [expr {$first_line - 1}]
-    foreach line [split $text \n] {
-        incr line_number
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] == 0} {
-            continue
-        }
+    foreach {line_number tokens} [rows $text $first_line] {
         set where "at $path line $line_number"
 
         # Layout f v1 f v2 ... taken from the first row
