@@ -42,7 +42,11 @@ proc run_deck {name folder outputs} {
     set deck [file join $folder model_$name.spice]
     set log [file join $folder model_$name.log]
 
-    # wrdata writes into the working folder
+    # wrdata writes into the working folder, and a file left from an earlier
+    # run there would pass unseen
+    foreach output $outputs {
+        file delete [file join $folder $output]
+    }
     cd $folder
     if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
         error "ngspice failed on model_$name.spice: $message"
@@ -60,10 +64,6 @@ proc run_deck {name folder outputs} {
         set path [file join $folder $output]
         if {![file isfile $path] || [file size $path] == 0} {
             error "model_$name.spice wrote no $output"
-        }
-        # Files left from an earlier run in this folder would pass unseen
-        if {[file mtime $path] < [file mtime $deck]} {
-            error "$output is older than model_$name.spice"
         }
     }
     set figures [dict create]
@@ -123,9 +123,6 @@ if {[catch {
     }
     set figures [dict create]
     foreach {name outputs} $decks {
-        foreach output $outputs {
-            file delete [file join $folder $output]
-        }
         # The pass device carries the divider and bleed currents on top of the load
         if {$name eq "pass"} {
             dict set deck_parameters pass_current [expr {$iload
@@ -170,6 +167,7 @@ if {[catch {
     dict set parameters aux_bandwidth_hz [dict get $boost bandwidth_hz]
     dict set parameters pass_gm [expr {1e-3 * [figure $figures pass_gm_ms]}]
     dict set parameters pass_ro [figure $figures pass_ro_ohm]
+    # Both currents are drawn from 1.8 V in their decks
     dict set parameters load_conductance [expr {1e-6 * ([figure $figures divider_ua]
             + [figure $figures bleed_ua]) / 1.8}]
     dict set parameters cout $cout
