@@ -5,7 +5,8 @@ endif
 .DELETE_ON_ERROR:
 
 CELLS := cowlrail_pass cowlrail_fbnet cowlrail_aux cowlrail_ea cowlrail_bias
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+SPICE_CELLS := cowlrail_start cowlrail_ilim cowlrail_sink
+NETLISTS := $(CELLS:%=build/spice/%.spice) $(SPICE_CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/layout/cowlrail_ea.gds
@@ -24,6 +25,11 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym | build/spice
 	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1 || { cat build/spice/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: symbols missing"; rm -f $@; exit 1; }
+
+# Hand-written leaves are copied, so every leaf netlist sits in one folder
+$(SPICE_CELLS:%=build/spice/%.spice): build/spice/%.spice: spice/cells/%.spice | build/spice
+	@grep -q '^\.subckt $* ' $< || { echo "$<: no .subckt $*"; exit 1; }
+	cp $< $@
 
 build/spice build/layout:
 	mkdir -p $@

@@ -18,10 +18,11 @@ rrange vrangesrc range 10k
 * BLOCKS AROUND THE AUXILIARY LOOP, BROKEN AT N
 vout vout 0 {1.2*(1 + 0.5*sel18)}
 xpass vin gate vin cowlrail_pass
-xea vin 0 fbea refss gate ibea hold cowlrail_ea
+vhold hold 0 0
+xea vin 0 fbo ref gate ibea hold cowlrail_ea
 xaux vin 0 x inn fbo ibaux cowlrail_aux
 xfbnet vout x fbo n rangeb 0 cowlrail_fbnet
-xbias vin 0 range ibea ibaux vout rangeb ref refss hold fbo x fbea gate cowlrail_bias
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 cwgate gate 0 80f
 cwibea ibea 0 50f
 cwibaux ibaux 0 50f

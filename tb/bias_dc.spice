@@ -1,8 +1,7 @@
 bias_dc
 
 * BIAS UNDER TEST
-xbias vin 0 range ibea ibaux isink rangeb ref refss hold ref ref fbea gate_unused cowlrail_bias
-vref ref 0 1.2
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 
 * SUPPLY AND RANGE DRIVE
 vsupply supply 0 {vdd}
@@ -16,22 +15,26 @@ xeadiode eadiode eadiode 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 a
 vaux ibaux auxdiode 0
 xauxdiode auxdiode auxdiode 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* BLEED AND RANGE SWITCH
-vbleed bleed 0 1.8
-rbleed bleed isink 1k
+* SINK BIAS AND RANGE SWITCH
+vsink sinkrail ibsk 0
+vsinkrail sinkrail 0 1.8
+vstart startrail ibst 0
+vstartrail startrail 0 1.8
 xswitch 0 rangeb 0 0 sky130_fd_pr__nfet_05v0_nvt L=0.9 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0
 
 .control
-save v(vin) v(rangeb) i(vsupply) i(vea) i(vaux) i(vbleed) i(vrange)
+save v(vin) v(rangeb) i(vsupply) i(vea) i(vaux) i(vsink) i(vstart) i(vrange)
 
 * OPERATING POINT AT 3.3 V
 alter vsupply dc=3.3
 op
-let isink_ua = -i(vbleed)*1e6
+let ibsk_ua = i(vsink)*1e6
+let ibst_ua = i(vstart)*1e6
 let iself_ua = (-i(vsupply) - i(vea) - i(vaux) - i(vrange))*1e6
 let ibea_op = i(vea)
 set ibea_33 = $&ibea_op
-echo "isink_ua = $&isink_ua"
+echo "ibsk_ua = $&ibsk_ua"
+echo "ibst_ua = $&ibst_ua"
 echo "iself_ua = $&iself_ua"
 
 * SUPPLY SWEEP, RANGE HIGH

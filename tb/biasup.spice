@@ -1,8 +1,7 @@
 biasup
 
 * BIAS UNDER TEST
-xbias vin 0 range ibea ibaux isink rangeb ref refss hold ref ref fbea gate_unused cowlrail_bias
-vref ref 0 1.2
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 
 * SUPPLY RAMP AND RANGE DRIVE
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
@@ -16,9 +15,11 @@ xeadiode eadiode eadiode 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 a
 vaux ibaux auxdiode 0
 xauxdiode auxdiode auxdiode 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* BLEED AND RANGE SWITCH
-vbleed bleed 0 1.8
-rbleed bleed isink 1k
+* SINK BIAS AND RANGE SWITCH
+vsink sinkrail ibsk 0
+vsinkrail sinkrail 0 1.8
+vstart startrail ibst 0
+vstartrail startrail 0 1.8
 xswitch 0 rangeb 0 0 sky130_fd_pr__nfet_05v0_nvt L=0.9 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0
 
 * Node sets force the core on for the design value, so ibea_error_pct compares the

@@ -4,8 +4,7 @@ cowlrail feedback network noise on the 1.8 V range
 vsup vin 0 {vdd}
 vout vout 0 dc 1.8 ac 1
 vrange range 0 1.8
-xbias vin 0 range ibea ibaux vout rangeb ref refss hold fbo x fbea gate_unused cowlrail_bias
-vref ref 0 1.2
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 xaux vin 0 x n fbo ibaux cowlrail_aux
 xfbnet vout x fbo n rangeb 0 cowlrail_fbnet
 xload ibea ibea 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4

@@ -11,7 +11,7 @@ rrange vrangesrc range 10k
 
 * REGULATOR AND LOAD
 * A resistor is the load, so the output never has to go below ground
-xdut vin 0 ref range vout cowlrail
+xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
 rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}

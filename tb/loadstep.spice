@@ -12,7 +12,7 @@ rrange vrangesrc range 10k
 * REGULATOR AND STEPPED LOAD
 * The load is a conductance, so it has compliance: 0.1 mA at nominal, stepped
 * to 20 mA at 1 ms and back at 4 ms with 1 us edges.
-xdut vin 0 ref range vout cowlrail
+xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
 vstep step 0 pwl(0 0 1m 0 1.001m 1 4m 1 4.001m 0)

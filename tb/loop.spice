@@ -10,7 +10,7 @@ vrange vrangesrc 0 {1.8*sel18}
 rrange vrangesrc range 10k
 
 * REGULATOR, LOOP BROKEN BETWEEN FBO AND FBI
-xdut vin 0 ref range vout fbo fbi cowlrail_open
+xdut vin 0 ref range vin vout fbo fbi cowlrail_open
 vinject fbo fbi dc 0 ac 1
 iinject 0 fbo dc 0 ac 0
 cout vout vesr 1u

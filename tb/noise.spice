@@ -10,7 +10,7 @@ vrange vrangesrc 0 {1.8*sel18}
 rrange vrangesrc range 10k
 
 * REGULATOR AND LOAD
-xdut vin 0 ref range vout cowlrail
+xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
 iload vout 0 {iload}

@@ -12,7 +12,7 @@ vrange vrangesrc 0 {1.8*sel18}
 rrange vrangesrc range {10k + range_open*1e12}
 
 * REGULATOR AND LOAD
-xdut vin 0 ref range vout cowlrail
+xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
 rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
@@ -22,7 +22,7 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 .tran 2u {ramp_us*1u + 12m} 0 2u uic
 
 .control
-save v(vsup) v(vout) v(nominal) i(vsup) v(xdut.xcore.refss)
+save v(vsup) v(vout) v(nominal) i(vsup) v(xdut.xcore.refss) v(xdut.xcore.xstart.run)
 run
 wrdata powerup.txt v(vsup) v(vout)
 let tramp = ramp*1e-6
@@ -73,6 +73,14 @@ end
 let vout_dip_pct = 100*dip/nominal
 let iin_peak_ma = -1000*vecmin(i(vsup))
 
+* Start-up time from the lockout letting go to VOUT within 2% of nominal
+let vrun = v(xdut.xcore.xstart.run)
+meas tran t_run when vrun=1.0 rise=1
+let band_nom = abs(v(vout) - nominal)/nominal
+meas tran t_in_band when band_nom=0.02 cross=last
+let startup_ms = 1000*(t_in_band - t_run)
+
+
 echo "settle_ms = $&settle_ms"
 echo "overshoot_pct = $&overshoot_pct"
 echo "final_err_pct = $&final_err_pct"
@@ -81,5 +89,21 @@ echo "vout_dip_pct = $&vout_dip_pct"
 echo "iin_peak_ma = $&iin_peak_ma"
 echo "rise_ms = $&rise_ms"
 echo "refss_ramp_ms = $&refss_ramp_ms"
+echo "startup_ms = $&startup_ms"
+* Largest rise of VOUT in any 20 us, on a uniform 2 us grid in a plot of its own
+set nominal_v = $&nominal
+linearize v(vout)
+let grid = v(vout)
+let points = length(grid)
+let rise_max = 0
+let k = 0
+while k < points - 10
+  if grid[k + 10] - grid[k] > rise_max
+    let rise_max = grid[k + 10] - grid[k]
+  end
+  let k = k + 1
+end
+let rise_max_pct = 100*rise_max/$nominal_v
+echo "rise_max_pct = $&rise_max_pct"
 .endc
 .end

@@ -10,15 +10,7 @@ C {devices/iopin.sym} -280 -780 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -280 -760 0 0 {name=p3 lab=RANGE}
 C {devices/opin.sym} -280 -740 0 0 {name=p4 lab=IBEA}
 C {devices/opin.sym} -280 -720 0 0 {name=p5 lab=IBAUX}
-C {devices/opin.sym} -280 -700 0 0 {name=p6 lab=ISINK}
 C {devices/opin.sym} -280 -680 0 0 {name=p7 lab=RANGEB}
-C {devices/ipin.sym} -280 -660 0 0 {name=p8 lab=REF}
-C {devices/opin.sym} -280 -640 0 0 {name=p9 lab=REFSS}
-C {devices/opin.sym} -280 -620 0 0 {name=p10 lab=HOLD}
-C {devices/ipin.sym} -280 -600 0 0 {name=p11 lab=FB}
-C {devices/ipin.sym} -280 -580 0 0 {name=p12 lab=FBDIV}
-C {devices/opin.sym} -280 -560 0 0 {name=p13 lab=FBEA}
-C {devices/iopin.sym} -280 -540 0 0 {name=p14 lab=GATE}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M3A
 L=4
 W=1
@@ -310,8 +302,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3620 -730 0 1 {name=l64 lab=VIN}
 C {devices/lab_pin.sym} 3620 -670 0 1 {name=l65 lab=su1}
 C {devices/lab_pin.sym} 3620 -700 0 1 {name=l66 lab=VIN}
-C {devices/lab_pin.sym} 3580 -700 0 0 {name=l67 lab=VSS}
-T {ten 0.42/20 in series with the gate at VSS: a 74 nA (ss, -40 C, 2.5 V) to 170 nA (ff, 125 C, 3.6 V) pull-up on X,
+C {devices/lab_pin.sym} 3580 -700 0 0 {name=l67 lab=OFF}
+T {ten 0.42/20 in series, the first gated by OFF: a 74 nA (ss, -40 C, 2.5 V) to 170 nA (ff, 125 C, 3.6 V) pull-up on X,
 so the start-up draws little once the core runs} 3710 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -570 0 0 {name=M12
 L=20
@@ -515,223 +507,10 @@ C {devices/lab_pin.sym} 5020 -50 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 4980 -50 0 0 {name=l111 lab=X}
 T {W/L 0.42/2: pulls VPG low while X is high, so zero current is no solution,
 and stays off (pA) once the core runs} 5110 -70 0 0 0.2 0.2 {}
-T {SOFT START: SS ramps from 0 V on about 10 nA into CSS; MSW passes REF to the EA as REFSS = min(REF, SS - Vt),
-a source follower while SS is low and a switch with no current through it once SS is near VIN.
-HOLD keeps the droop pull-down in the EA off, and the EA reading X instead of FB, until SS is within a PMOS threshold of VIN.} 6000 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -600 0 0 {name=MSS1
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {8 x W/L 0.42/20 in series on VPG: about 1/100 of the M3A unit, some 5 nA} 6090 -620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 -630 0 1 {name=l300 lab=VIN}
-C {devices/lab_pin.sym} 6020 -570 0 1 {name=l301 lab=ss1}
-C {devices/lab_pin.sym} 5980 -600 0 0 {name=l302 lab=VPG}
-C {devices/lab_pin.sym} 6020 -600 0 1 {name=l303 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -470 0 0 {name=MSS2
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 -490 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 -500 0 1 {name=l310 lab=ss1}
-C {devices/lab_pin.sym} 6020 -440 0 1 {name=l311 lab=ss2}
-C {devices/lab_pin.sym} 5980 -470 0 0 {name=l312 lab=VPG}
-C {devices/lab_pin.sym} 6020 -470 0 1 {name=l313 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -340 0 0 {name=MSS3
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 -360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 -370 0 1 {name=l320 lab=ss2}
-C {devices/lab_pin.sym} 6020 -310 0 1 {name=l321 lab=ss3}
-C {devices/lab_pin.sym} 5980 -340 0 0 {name=l322 lab=VPG}
-C {devices/lab_pin.sym} 6020 -340 0 1 {name=l323 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -210 0 0 {name=MSS4
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 -230 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 -240 0 1 {name=l330 lab=ss3}
-C {devices/lab_pin.sym} 6020 -180 0 1 {name=l331 lab=ss4}
-C {devices/lab_pin.sym} 5980 -210 0 0 {name=l332 lab=VPG}
-C {devices/lab_pin.sym} 6020 -210 0 1 {name=l333 lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 -500 0 0 {name=CSS model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
-T {12 x 30 um x 30 um, about 22 pF: REFSS then takes more than 1 ms from half to 95% of REF at every corner} 7090 -520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 7000 -530 0 1 {name=l350 lab=SS}
-C {devices/lab_pin.sym} 7000 -470 0 1 {name=l351 lab=VSS}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 7000 -100 0 0 {name=MSW
-L=1
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_05v0_nvt
-spiceprefix=X
-}
-T {native W/L 20/1: Vt near 0 V, so REFSS follows SS from the start, and with VIN - REF of 0.85 V or more on its gate it adds a few nV/rtHz at most} 7090 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 7020 -130 0 1 {name=l360 lab=REF}
-C {devices/lab_pin.sym} 7020 -70 0 1 {name=l361 lab=REFSS}
-C {devices/lab_pin.sym} 6980 -100 0 0 {name=l362 lab=SS}
-C {devices/lab_pin.sym} 7020 -100 0 1 {name=l363 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8000 -600 0 0 {name=MH1
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W/L 0.42/1: holdr stays at VIN until SS comes within about a threshold of VIN} 8090 -620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 8020 -630 0 1 {name=l370 lab=VIN}
-C {devices/lab_pin.sym} 8020 -570 0 1 {name=l371 lab=holdr}
-C {devices/lab_pin.sym} 7980 -600 0 0 {name=l372 lab=SS}
-C {devices/lab_pin.sym} 8020 -600 0 1 {name=l373 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 -400 0 0 {name=MH2
-L=4
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {W/L 1/4 on VNG: some 10 nA, which takes holdr low once MH1 is off} 8090 -420 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 8020 -430 0 1 {name=l380 lab=holdr}
-C {devices/lab_pin.sym} 8020 -370 0 1 {name=l381 lab=VSS}
-C {devices/lab_pin.sym} 7980 -400 0 0 {name=l382 lab=VNG}
-C {devices/lab_pin.sym} 8020 -400 0 1 {name=l383 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -80 0 0 {name=MSS5
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 -100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 -110 0 1 {name=l400 lab=ss4}
-C {devices/lab_pin.sym} 6020 -50 0 1 {name=l401 lab=ss5}
-C {devices/lab_pin.sym} 5980 -80 0 0 {name=l402 lab=VPG}
-C {devices/lab_pin.sym} 6020 -80 0 1 {name=l403 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 50 0 0 {name=MSS6
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 30 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 20 0 1 {name=l410 lab=ss5}
-C {devices/lab_pin.sym} 6020 80 0 1 {name=l411 lab=ss6}
-C {devices/lab_pin.sym} 5980 50 0 0 {name=l412 lab=VPG}
-C {devices/lab_pin.sym} 6020 50 0 1 {name=l413 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 180 0 0 {name=MSS7
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 160 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 150 0 1 {name=l420 lab=ss6}
-C {devices/lab_pin.sym} 6020 210 0 1 {name=l421 lab=ss7}
-C {devices/lab_pin.sym} 5980 180 0 0 {name=l422 lab=VPG}
-C {devices/lab_pin.sym} 6020 180 0 1 {name=l423 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 310 0 0 {name=MSS8
-L=20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {series with MSS1} 6090 290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6020 280 0 1 {name=l430 lab=ss7}
-C {devices/lab_pin.sym} 6020 340 0 1 {name=l431 lab=SS}
-C {devices/lab_pin.sym} 5980 310 0 0 {name=l432 lab=VPG}
-C {devices/lab_pin.sym} 6020 310 0 1 {name=l433 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9000 -600 0 0 {name=MI1P
+C {devices/ipin.sym} -280 -700 0 0 {name=p6 lab=OFF}
+C {devices/opin.sym} -280 -660 0 0 {name=p8 lab=IBSK}
+T {SHUTDOWN: OFF high holds VNG and the start-up node X at VSS and VPG at VIN, so every mirror is off} 6000 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6000 -600 0 0 {name=MOI1
 L=1
 W=1
 nf=1
@@ -745,12 +524,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {inverters square the slow holdr edge} 9090 -620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 9020 -630 0 1 {name=l440 lab=VIN}
-C {devices/lab_pin.sym} 9020 -570 0 1 {name=l441 lab=HOLDB}
-C {devices/lab_pin.sym} 8980 -600 0 0 {name=l442 lab=holdr}
-C {devices/lab_pin.sym} 9020 -600 0 1 {name=l443 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9000 -450 0 0 {name=MI1N
+T {W/L 1/1 inverter, no static current} 6090 -620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6020 -630 0 1 {name=MOI1d lab=VIN}
+C {devices/lab_pin.sym} 6020 -570 0 1 {name=MOI1s lab=ON}
+C {devices/lab_pin.sym} 5980 -600 0 0 {name=MOI1g lab=OFF}
+C {devices/lab_pin.sym} 6020 -600 0 1 {name=MOI1b lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6000 -450 0 0 {name=MOI2
 L=1
 W=1
 nf=1
@@ -764,108 +543,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {W/L 1/1} 9090 -470 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 9020 -480 0 1 {name=l450 lab=HOLDB}
-C {devices/lab_pin.sym} 9020 -420 0 1 {name=l451 lab=VSS}
-C {devices/lab_pin.sym} 8980 -450 0 0 {name=l452 lab=holdr}
-C {devices/lab_pin.sym} 9020 -450 0 1 {name=l453 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9000 -250 0 0 {name=MI2P
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W/L 1/1} 9090 -270 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 9020 -280 0 1 {name=l460 lab=VIN}
-C {devices/lab_pin.sym} 9020 -220 0 1 {name=l461 lab=HOLD}
-C {devices/lab_pin.sym} 8980 -250 0 0 {name=l462 lab=HOLDB}
-C {devices/lab_pin.sym} 9020 -250 0 1 {name=l463 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9000 -100 0 0 {name=MI2N
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {W/L 1/1} 9090 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 9020 -130 0 1 {name=l470 lab=HOLD}
-C {devices/lab_pin.sym} 9020 -70 0 1 {name=l471 lab=VSS}
-C {devices/lab_pin.sym} 8980 -100 0 0 {name=l472 lab=HOLDB}
-C {devices/lab_pin.sym} 9020 -100 0 1 {name=l473 lab=VSS}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 10000 -600 0 0 {name=MFB1
-L=1
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_05v0_nvt
-spiceprefix=X
-}
-T {native W/L 20/1: passes FB to the EA once the soft start is done; under 2 kOhm with VIN - FB of 0.85 V or more on its gate} 10090 -620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 10020 -630 0 1 {name=l480 lab=FB}
-C {devices/lab_pin.sym} 10020 -570 0 1 {name=l481 lab=FBEA}
-C {devices/lab_pin.sym} 9980 -600 0 0 {name=l482 lab=HOLDB}
-C {devices/lab_pin.sym} 10020 -600 0 1 {name=l483 lab=VSS}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 10000 -350 0 0 {name=MFB2
-L=1
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_05v0_nvt
-spiceprefix=X
-}
-T {native W/L 20/1: during the soft start the EA reads the divider at X, which is alive from 0 V,
-so the auxiliary amplifier, dead below its input range, cannot kick FB when it wakes} 10090 -370 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 10020 -380 0 1 {name=l490 lab=FBDIV}
-C {devices/lab_pin.sym} 10020 -320 0 1 {name=l491 lab=FBEA}
-C {devices/lab_pin.sym} 9980 -350 0 0 {name=l492 lab=HOLD}
-C {devices/lab_pin.sym} 10020 -350 0 1 {name=l493 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11000 -600 0 0 {name=MPU1
-L=4
-W=32
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {32 x the M3A unit: some 16 uA} 11090 -620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 11020 -630 0 1 {name=l500 lab=VIN}
-C {devices/lab_pin.sym} 11020 -570 0 1 {name=l501 lab=pu1}
-C {devices/lab_pin.sym} 10980 -600 0 0 {name=l502 lab=VPG}
-C {devices/lab_pin.sym} 11020 -600 0 1 {name=l503 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11000 -450 0 0 {name=MPU2
+T {W/L 1/1} 6090 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6020 -480 0 1 {name=MOI2d lab=ON}
+C {devices/lab_pin.sym} 6020 -420 0 1 {name=MOI2s lab=VSS}
+C {devices/lab_pin.sym} 5980 -450 0 0 {name=MOI2g lab=OFF}
+C {devices/lab_pin.sym} 6020 -450 0 1 {name=MOI2b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7000 -600 0 0 {name=MOFF1
 L=1
 W=4
 nf=1
@@ -879,18 +562,125 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W/L 4/1: during the soft start a fixed pull-up on GATE, so the EA wakes with its tail
-already running and turns GATE back at once when the output catches up} 11090 -470 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 11020 -480 0 1 {name=l510 lab=pu1}
-C {devices/lab_pin.sym} 11020 -420 0 1 {name=l511 lab=GATE}
-C {devices/lab_pin.sym} 10980 -450 0 0 {name=l512 lab=HOLDB}
-C {devices/lab_pin.sym} 11020 -450 0 1 {name=l513 lab=VIN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -150 0 0 {name=RBL
-L=225
-model=res_high_po_0p35
+T {W/L 4/1: holds VPG at VIN against the M4 mirror leakage} 7090 -620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 7020 -630 0 1 {name=MOFF1d lab=VIN}
+C {devices/lab_pin.sym} 7020 -570 0 1 {name=MOFF1s lab=VPG}
+C {devices/lab_pin.sym} 6980 -600 0 0 {name=MOFF1g lab=ON}
+C {devices/lab_pin.sym} 7020 -600 0 1 {name=MOFF1b lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7000 -450 0 0 {name=MOFF2
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1400 -180 0 1 {name=l520 lab=ISINK}
-T {about 225 kOhm: 8 uA from 1.8 V, 5.3 uA from 1.2 V. A resistor, not a sink, so the output pole\nat no load moves up and the phase valley below crossover keeps its margin} 1490 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 -120 0 1 {name=l521 lab=VSS}
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=l522 lab=VSS}
+}
+T {W/L 4/1 on VNG} 7090 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 7020 -480 0 1 {name=MOFF2d lab=VNG}
+C {devices/lab_pin.sym} 7020 -420 0 1 {name=MOFF2s lab=VSS}
+C {devices/lab_pin.sym} 6980 -450 0 0 {name=MOFF2g lab=OFF}
+C {devices/lab_pin.sym} 7020 -450 0 1 {name=MOFF2b lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7000 -300 0 0 {name=MOFF3
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 1/1: X would float with its pull-up chain off} 7090 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 7020 -330 0 1 {name=MOFF3d lab=X}
+C {devices/lab_pin.sym} 7020 -270 0 1 {name=MOFF3s lab=VSS}
+C {devices/lab_pin.sym} 6980 -300 0 0 {name=MOFF3g lab=OFF}
+C {devices/lab_pin.sym} 7020 -300 0 1 {name=MOFF3b lab=VSS}
+T {SINK BIAS} 8000 -900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 -450 0 0 {name=MSK
+L=2
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {half the M1 finger: 100 nA for the output sink comparator} 8090 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 8020 -480 0 1 {name=MSKd lab=IBSK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7000 -150 0 0 {name=MOFF4
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 1/1: a defined RANGEB, so the gates it drives draw nothing} 7090 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 7020 -180 0 1 {name=MOFF4d lab=RANGEB}
+C {devices/lab_pin.sym} 7020 -120 0 1 {name=MOFF4s lab=VSS}
+C {devices/lab_pin.sym} 6980 -150 0 0 {name=MOFF4g lab=OFF}
+C {devices/lab_pin.sym} 7020 -150 0 1 {name=MOFF4b lab=VSS}
+C {devices/lab_pin.sym} 8020 -420 0 1 {name=MSKs lab=VSS}
+C {devices/lab_pin.sym} 7980 -450 0 0 {name=MSKg lab=VNG}
+C {devices/lab_pin.sym} 8020 -450 0 1 {name=MSKb lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 -250 0 0 {name=MST
+L=2
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 5/2 on VNG: 100 nA, the start-up hand-over delay} 8090 -270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 8020 -280 0 1 {name=MSTd lab=IBST}
+C {devices/lab_pin.sym} 8020 -220 0 1 {name=MSTs lab=VSS}
+C {devices/lab_pin.sym} 7980 -250 0 0 {name=MSTg lab=VNG}
+C {devices/lab_pin.sym} 8020 -250 0 1 {name=MSTb lab=VSS}
+C {devices/opin.sym} -280 -640 0 0 {name=p9 lab=IBST}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8000 -50 0 0 {name=MSR
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {W/L 0.42/4 on VNG: a few nA, the range-edge blanking delay} 8090 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 8020 -80 0 1 {name=MSRd lab=IBRG}
+C {devices/lab_pin.sym} 8020 -20 0 1 {name=MSRs lab=VSS}
+C {devices/lab_pin.sym} 7980 -50 0 0 {name=MSRg lab=VNG}
+C {devices/lab_pin.sym} 8020 -50 0 1 {name=MSRb lab=VSS}
+C {devices/opin.sym} -280 -620 0 0 {name=p10 lab=IBRG}

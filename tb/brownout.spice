@@ -1,0 +1,73 @@
+cowlrail input dip from 3.3 V
+.include ../spice/cowlrail.spice
+.param dip_v=1.5
+
+* SUPPLY DIPPED AT 8 MS FOR 200 US WITH 10 US EDGES, REFERENCE, RANGE
+vsup vsup 0 pwl(0 0 100u 3.3 8m 3.3 8.01m {dip_v} 8.21m {dip_v} 8.22m 3.3)
+rsup vsup vin 0.1
+vref vrefsrc 0 1.2
+xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
+vrange vrangesrc 0 {1.8*sel18}
+rrange vrangesrc range 10k
+
+* REGULATOR AND LOAD
+xdut vin 0 ref range vin vout cowlrail
+cout vout vesr 1u
+resr vesr 0 0.1
+rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
+vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
+
+.control
+save v(vsup) v(vout) v(nominal) i(vsup)
+tran 2u 16m 0 2u uic
+let nominal = v(nominal)[0]
+meas tran before find v(vout) at=7.99m
+let deviation = abs(v(vout) - before)
+meas tran dev_max max deviation from=8m to=16m
+let line_dev_pct = 100*dev_max/nominal
+
+* Restart once the input is back at 8.22 ms
+meas tran restart_peak max v(vout) from=8.22m to=16m
+meas tran iin_min min i(vsup) from=8.22m to=16m
+let band = abs(v(vout) - nominal)/nominal
+meas tran t_back when band=0.02 cross=last from=8.22m to=16m
+let restart_ms = 1000*(t_back - 8.22m)
+let brown_over_pct = 100*(restart_peak - nominal)/nominal
+let iin_peak_ma = -1000*iin_min
+
+* Largest fall below the running peak during the restart, from the output's
+* lowest point after the dip once it has passed 10% of nominal
+meas tran vout_low min v(vout) from=8.01m to=16m
+let low_mark = vout_low + 1m
+meas tran t_low when v(vout)=$&low_mark fall=last from=8.01m
+let vout = v(vout)
+let times = time
+let points = length(vout)
+let running = 0
+let dip = 0
+let started = 0
+let k = 0
+while k < points
+  if times[k] >= t_low
+    if vout[k] > 0.1*nominal
+      let started = 1
+    end
+    if vout[k] > running
+      let running = vout[k]
+    end
+    if started > 0
+      if running - vout[k] > dip
+        let dip = running - vout[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let vout_dip_pct = 100*dip/nominal
+echo "line_dev_pct = $&line_dev_pct"
+echo "restart_ms = $&restart_ms"
+echo "brown_over_pct = $&brown_over_pct"
+echo "iin_peak_ma = $&iin_peak_ma"
+echo "vout_dip_pct = $&vout_dip_pct"
+.endc
+.end

@@ -1,0 +1,36 @@
+cowlrail input lockout thresholds
+.include ../spice/cowlrail.spice
+
+* SUPPLY RAMPED UP TO 3.3 V AND DOWN TO 1.6 V AT 0.33 V/MS, REFERENCE, RANGE
+vsup vsup 0 pwl(0 0 10m 3.3 12m 3.3 17.15m 1.6 18m 1.6)
+rsup vsup vin 0.1
+vref vrefsrc 0 1.2
+xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
+vrange vrangesrc 0 {1.8*sel18}
+rrange vrangesrc range 10k
+
+* REGULATOR AND LOAD
+xdut vin 0 ref range vin vout cowlrail
+cout vout vesr 1u
+resr vesr 0 0.1
+rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
+vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
+
+.control
+save v(vin) v(vout) v(nominal) v(xdut.xcore.xstart.run)
+tran 5u 18m 0 5u uic
+let nominal = v(nominal)[0]
+let run_level = v(xdut.xcore.xstart.run)/max(v(vin), 0.1)
+meas tran t_on when run_level=0.5 rise=1
+meas tran t_off when run_level=0.5 fall=last
+meas tran uvlo_rise_v find v(vin) at=$&t_on
+meas tran uvlo_fall_v find v(vin) at=$&t_off
+meas tran vout_peak max v(vout)
+let uvlo_hyst_mv = 1000*(uvlo_rise_v - uvlo_fall_v)
+let vout_over_pct = 100*(vout_peak - nominal)/nominal
+echo "uvlo_rise_v = $&uvlo_rise_v"
+echo "uvlo_fall_v = $&uvlo_fall_v"
+echo "uvlo_hyst_mv = $&uvlo_hyst_mv"
+echo "vout_over_pct = $&vout_over_pct"
+.endc
+.end
