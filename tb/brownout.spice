@@ -33,16 +33,29 @@ let band = abs(v(vout) - nominal)/nominal
 meas tran t_back when band=0.02 cross=last from=8.22m to=16m
 let restart_ms = 1000*(t_back - 8.22m)
 let brown_over_pct = 100*(restart_peak - nominal)/nominal
+* No rise above the reference value counts as no overshoot
+if brown_over_pct < 0
+  let brown_over_pct = 0
+end
 let iin_peak_ma = -1000*iin_min
 
 * Largest fall below the running peak during the restart, from the output's
 * lowest point after the dip once it has passed 10% of nominal
-meas tran vout_low min v(vout) from=8.01m to=16m
-let low_mark = vout_low + 1m
-meas tran t_low when v(vout)=$&low_mark fall=last from=8.01m
 let vout = v(vout)
 let times = time
 let points = length(vout)
+let vout_low = vout[points - 1]
+let t_low = times[points - 1]
+let k = 0
+while k < points
+  if times[k] >= 8.01m
+    if vout[k] < vout_low
+      let vout_low = vout[k]
+      let t_low = times[k]
+    end
+  end
+  let k = k + 1
+end
 let running = 0
 let dip = 0
 let started = 0

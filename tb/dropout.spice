@@ -13,12 +13,18 @@ rrange vrangesrc range 10k
 xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
-iload vout 0 {iload}
+* The load folds back below 0.1 V, so the transient that finds the operating
+* point starts from 0 V, where a plain current source would pull VOUT below
+* ground; at the output voltage it is the plain source (tanh = 1)
+bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
 
 * A slow transient ramp stands in for a .dc sweep: with the soft-start nodes
 * every .dc point fell back to gmin stepping and the sweep took minutes. At
 * 0.1 V/ms the 1 uF draws 0.1 mA, against the 20 mA load.
 .control
+* The start-up leaf leaves op without a unique path to regulation: a short
+* transient from the supply settles the operating point first
+optran 0 0 0 10u 8m 0
 tran 10u 17.2m
 let headroom = v(vin) - v(vout)
 meas tran vout_start find v(vout) at=0.2m

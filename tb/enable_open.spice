@@ -13,8 +13,8 @@ rrange vrangesrc range 10k
 * A 1 TOhm series resistor leaves EN open until 2 ms, then EN is ramped from 0 V
 * to 1.5 V and back over 2 ms each way.
 ven ensrc 0 pwl(0 0 2m 0 4m 1.5 6m 0)
-ren ensrc en_pin r = {1e12}
-sen en_pin en closed 0 sw_closed
+ren ensrc en 1e12
+sen ensrc en closed 0 sw_closed
 vclosed closed 0 pwl(0 0 2m 0 2.001m 1)
 .model sw_closed sw vt=0.5 vh=0.01 ron=1 roff=1e13
 xdut vin 0 ref range en vout cowlrail

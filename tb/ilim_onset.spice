@@ -21,6 +21,9 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 bload vout 0 i = v(ramp)*max(v(vout), 0)/v(nominal)
 
 .control
+* The start-up leaf leaves op without a unique path to regulation: a short
+* transient from the supply settles the operating point first
+optran 0 0 0 10u 8m 0
 save v(vout) v(ramp) v(nominal) v(vin) v(xdut.xcore.limit)
 save @m.xdut.xcore.xilim.xmpull.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1u 4.1m 0 1u

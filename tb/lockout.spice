@@ -28,6 +28,10 @@ meas tran uvlo_fall_v find v(vin) at=$&t_off
 meas tran vout_peak max v(vout)
 let uvlo_hyst_mv = 1000*(uvlo_rise_v - uvlo_fall_v)
 let vout_over_pct = 100*(vout_peak - nominal)/nominal
+* No rise above the reference value counts as no overshoot
+if vout_over_pct < 0
+  let vout_over_pct = 0
+end
 echo "uvlo_rise_v = $&uvlo_rise_v"
 echo "uvlo_fall_v = $&uvlo_fall_v"
 echo "uvlo_hyst_mv = $&uvlo_hyst_mv"

@@ -18,6 +18,9 @@ resr vesr 0 0.1
 rload vout 0 {1.8/max(iload, 1e-9)}
 
 .control
+* The start-up leaf leaves op without a unique path to regulation: a short
+* transient from the supply settles the operating point first
+optran 0 0 0 10u 8m 0
 save v(vout) i(vsup)
 tran 2u 15m 0 2u
 meas tran up_final find v(vout) at=7.9m
@@ -36,6 +39,11 @@ let down_undershoot_pct = 100*(down_final - down_lowest)/down_final
 let down_settle_ms = 1000*(t_down - 8m)
 let iin_up_ma = -1000*iin_up
 let iin_down_ma = -1000*iin_down
+* Peak input current over both edges
+let iin_peak_ma = iin_up_ma
+if iin_down_ma > iin_peak_ma
+  let iin_peak_ma = iin_down_ma
+end
 let up_final_err_pct = 100*(up_final - 1.8)/1.8
 let down_final_err_pct = 100*(down_final - 1.2)/1.2
 echo "up_overshoot_pct = $&up_overshoot_pct"
@@ -46,5 +54,6 @@ echo "down_settle_ms = $&down_settle_ms"
 echo "down_final_err_pct = $&down_final_err_pct"
 echo "iin_up_ma = $&iin_up_ma"
 echo "iin_down_ma = $&iin_down_ma"
+echo "iin_peak_ma = $&iin_peak_ma"
 .endc
 .end

@@ -13,10 +13,16 @@ rrange vrangesrc range 10k
 xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
-iload vout 0 {iload}
+* The load folds back below 0.1 V, so the transient that finds the operating
+* point starts from 0 V, where a plain current source would pull VOUT below
+* ground; at the output voltage it is the plain source (tanh = 1)
+bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .control
+* The start-up leaf leaves op without a unique path to regulation: a short
+* transient from the supply settles the operating point first
+optran 0 0 0 10u 8m 0
 op
 let vout_err_pct = 100*(v(vout) - v(nominal))/v(nominal)
 let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -1,5 +1,5 @@
 cowlrail output sink and discharge
-.include ../spice/cowlrail_sink.spice
+.include ../spice/cells/cowlrail_sink.spice
 
 * BIAS CURRENT
 * The bias mirror that feeds IB spreads over the corners, 70 nA cold on the slow

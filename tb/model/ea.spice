@@ -2,15 +2,13 @@ cowlrail model parameters: error amplifier gain and input noise
 
 * SUPPLY AND BIAS
 vin vin 0 {vdd}
-xbias vin 0 range ibea ibaux isink rangeb biasref refss hold biasref biasref fbea gate_unused cowlrail_bias
-vbiasref biasref 0 1.2
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 rrange range 0 10k
 xauxdiode ibaux ibaux auxsrc 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483 nrs=0.00483
 xauxdegen auxsrc 0 0 sky130_fd_pr__res_high_po_0p35 L=59
-vsinkrail rail18 0 1.8
-vsink rail18 isink 0
 
 * AMPLIFIER WITH THE PASS DEVICE AS LOAD
+vhold hold 0 0
 xea vin 0 inp inn out ibea hold cowlrail_ea
 xpass vin out vout cowlrail_pass
 

@@ -2,12 +2,9 @@ cowlrail model parameters: feedback network transfers and noise
 
 * SUPPLY AND BIAS
 vin vin 0 {vdd}
-xbias vin 0 range ibea ibaux isink rangeb biasref refss hold biasref biasref fbea gate_unused cowlrail_bias
-vbiasref biasref 0 1.2
+xbias vin 0 range 0 ibea ibaux ibsk rangeb ibst ibrg cowlrail_bias
 vrange range 0 1.8
 xeadiode ibea ibea 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4
-vsinkrail rail18 0 1.8
-rsink rail18 isink 1k
 
 * NETWORK WITH THE AUXILIARY AMPLIFIER, 1.8 V RANGE
 * VOUT is driven, so X over VOUT is beta_div and FBO over X is A_fb.

@@ -10,12 +10,18 @@ vrange vrangesrc 0 1.8
 rrange vrangesrc range 10k
 
 * REGULATOR AND LOAD
-xdut vin 0 ref range vout cowlrail
+xdut vin 0 ref range vin vout cowlrail
 cout vout vesr {cout}
 resr vesr 0 {esr}
-iload vout 0 {iload}
+* The load folds back below 0.1 V, so the transient that finds the operating
+* point starts from 0 V, where a plain current source would pull VOUT below
+* ground; at the output voltage it is the plain source (tanh = 1)
+bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
 
 .control
+* The start-up leaf leaves op without a unique path to regulation: a short
+* transient from the supply settles the operating point first
+optran 0 0 0 10u 8m 0
 op
 let vout_v = v(vout)
 echo "vout_v = $&vout_v"
