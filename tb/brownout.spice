@@ -30,7 +30,21 @@ let line_dev_pct = 100*dev_max/nominal
 meas tran restart_peak max v(vout) from=8.22m to=16m
 meas tran iin_min min i(vsup) from=8.22m to=16m
 let band = abs(v(vout) - nominal)/nominal
-meas tran t_back when band=0.02 cross=last from=8.22m to=16m
+* Time back within 2%: the last sample outside the band after 8.22 ms; an
+* output that never left the band restarts in no time, one never back in it
+* reads the length of the run
+let band_v = band
+let band_t = time
+let t_back = 8.22m
+let k = 0
+while k < length(band_v)
+  if band_t[k] > 8.22m
+    if band_v[k] > 0.02
+      let t_back = band_t[k]
+    end
+  end
+  let k = k + 1
+end
 let restart_ms = 1000*(t_back - 8.22m)
 let brown_over_pct = 100*(restart_peak - nominal)/nominal
 * No rise above the reference value counts as no overshoot

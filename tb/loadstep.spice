@@ -21,7 +21,7 @@ xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
 vstep step 0 pwl(0 0 1m 0 1.001m 1 4m 1 4.001m 0)
-bload vout 0 i = ({base} + {20e-3 - base}*v(step))*max(v(vout), 0)/(1.2*(1 + 0.5*sel18))
+bload vout 0 i = (base + (20e-3 - base)*v(step))*max(v(vout), 0)/(1.2*(1 + 0.5*sel18))
 
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short

@@ -19,7 +19,7 @@ resr vesr 0 0.1
 * The load folds back below 0.1 V, so the transient that finds the operating
 * point starts from 0 V, where a plain current source would pull VOUT below
 * ground; at the output voltage it is the plain source (tanh = 1)
-bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
+bload vout 0 i=iload*tanh(max(v(vout), 0)/0.1)
 
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short

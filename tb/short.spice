@@ -34,12 +34,12 @@ let t_late = ts + 0.7m
 let t_release = ts + 1m
 let t_free = ts + 1.001m
 if soft > 0
-  tran 0.2u $&tend 0 0.2u uic
+  tran 1u $&tend 0 1u uic
 else
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
   optran 0 0 0 10u 8m 0
-  tran 0.2u $&tend 0 0.2u
+  tran 1u $&tend 0 1u
 end
 wrdata short.txt v(vout) i(vsup)
 let nominal = v(nominal)[0]
@@ -66,14 +66,14 @@ if short_over_pct < 0
   let short_over_pct = 0
 end
 
-* Input current during the short, the first 20 us left out, and its ripple
-* over the last 0.3 ms of it as the sign of an oscillation
-let ishort_ma = -1000*iin_held
-let ishort_peak_ma = -1000*iin_peak
+* Input current during the short, its peak and its level once the first 20 us
+* are over, and its ripple over the last 0.3 ms as the sign of an oscillation
+let ishort_ma = -1000*iin_peak
+let ishort_held_ma = -1000*iin_held
 let ishort_ripple_ma = 1000*(iin_late_max - iin_late_min)
 let final_err_pct = 100*(final - before)/before
 echo "ishort_ma = $&ishort_ma"
-echo "ishort_peak_ma = $&ishort_peak_ma"
+echo "ishort_held_ma = $&ishort_held_ma"
 echo "ishort_ripple_ma = $&ishort_ripple_ma"
 echo "vout_shorted_v = $&vout_shorted"
 echo "short_over_pct = $&short_over_pct"

@@ -24,7 +24,7 @@ xsinka vina 0 outa xa refa disa iba cowlrail_sink
 vinb vinb 0 {vdd}
 xrrefb vrefsrc refb 0 sky130_fd_pr__res_high_po_0p35 L=149.3
 vdisb disb 0 pwl(0 0 0.1m 0 0.101m {vdd})
-bibb ibb 0 i = 1n*v(ibias)*(v(disb) < {vdd/2} ? 1 : 0)
+bibb ibb 0 i = 1n*v(ibias)*(v(disb) < vdd/2 ? 1 : 0)
 exb xb 0 outb 0 0.6667
 vsenseb outb dutb 0
 xsinkb vinb 0 dutb xb refb disb ibb cowlrail_sink
