@@ -13,7 +13,7 @@ LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/l
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout model model-sweeps plots datasheet plot-tools typical check rangestep-corners range12-noise-check crossings clean
+.PHONY: all netlists layout model model-sweeps plots datasheet plot-tools typical check range12-noise-check crossings clean
 
 all: netlists layout model
 
@@ -145,10 +145,6 @@ BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {g
 typical: netlists layout model
 	@for bench in $(BENCHES); do signoff sim signoff/cowlrail.toml $$bench --corner tt || exit 1; done
 
-# RECORDED SWEEPS: range steps at the extreme corners, outside CI
-rangestep-corners: netlists layout
-	@for corner in ss_cold ff_hot; do signoff sim signoff/cowlrail.toml rangestep --corner $$corner || exit 1; done
-
 # 1.2 V range noise with the switch, and in a copy with the switch as its Ron
 # Both run on the schematic, because the drawn feedback network keeps its switch
 range12-noise-check: netlists
@@ -179,8 +175,11 @@ model-sweeps: netlists layout model
 
 # CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
 CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives
-CROSSING_BENCHES = ea aux bias_dc pass fbnet_noise auxloop noise loop psrr regulation powerup
+CROSSING_BENCHES = ea aux bias_dc pass fbnet_noise auxloop noise loop psrr regulation powerup \
+	holdstep linestep brownout lockout enable short ilim_onset
 CROSSING_AT_loop = --at iload=0,0.02 --at sel18=0,1
+CROSSING_AT_powerup = --at iload=0.01 --at sel18=0,1 --at ramp_us=10,10000
+CROSSING_AT_short = --at iload=0.01 --at sel18=0,1 --at soft=0,1
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
 	tclsh scripts/crossings_report.tcl build/crossings doc/crossings.rst

@@ -6,7 +6,10 @@ from the specification and the plan alone. A second review of the plan added two
 cases (14 and 15). The review of the built design gave 16 to 23, 24 came up
 during the repairs, and a reviewer who had no part in the repairs read the
 changed blocks against the specification (25 to 34). The crossings gave 35
-to 37, and the noise model 38 to 40. Each finding below is kept with the test
+to 37, and the noise model 38 to 40. A review of the start-up and protection
+plan gave 41 to 51, and a reviewer who had no part in the start-up, current
+limit and sink leaves read them against the specification and tried mode
+changes that no row names (52 on). Each finding below is kept with the test
 or run that now covers it.
 Findings 1 to 15 were judged on the schematic. From 16 on, a figure names its
 run. Runs marked extracted simulate cowlrail_ea, cowlrail_aux and
@@ -326,3 +329,95 @@ the schematic.
      - Not mended (kit). Both switches show 240 Ohm at tt, which would add
        2.8 nV/rtHz at the EA input, below 1% of the EA's white noise power.
      - Design note "No block figure for the bias noise".
+   * - 41
+     - Power-up was a jump, a plateau and a late step: nothing moved for
+       2.2 ms, VOUT jumped 74% in 0.1 ms, sat 3.3% low while HOLD was high,
+       and fell 28.4% after its first rise at ff_hot with a 10 ms ramp.
+     - serious
+     - An input lockout holds REFSS discharged until VIN is valid, and a
+       start-up amplifier with a PMOS input pair closes the loop from X to
+       GATE from 0 V while REFSS ramps.
+     - Rows ``startup_dip``, ``startup_inrush``, ``startup_rise_max``,
+       ``startup_from_lockout`` and ``startup_inrush_20ma`` (``powerup`` at
+       10 us, 100 us and 10 ms ramps, 2.5 V and 3.6 V, both ranges).
+   * - 42
+     - A 2.5 V to 3.6 V input step in 10 us set HOLD again and VOUT fell by
+       4.6%, because HOLD compared SS with VIN.
+     - serious
+     - The start-up state is REFSS below REF. Once the start is over REFSS
+       charges on to VIN, so no input change can set the state.
+     - Rows ``line_step_deviation`` and ``line_step_start_state``
+       (``linestep``, 10 us and 100 us edges, both ranges, every corner).
+   * - 43
+     - HOLD ended milliseconds after the soft start, and a 20 mA load in that
+       window collapsed VOUT by 47 to 53%.
+     - serious
+     - The state clears when REFSS passes REF by about 3 mV, and the
+       hand-over to FB takes about 50 us.
+     - Row ``holdstep_droop`` (``holdstep``, 0.1 to 20 mA 0.5 ms after REFSS
+       reaches 95% of REF).
+   * - 44
+     - A range change pulled 65 mA from the input through the droop
+       pull-down.
+     - serious
+     - Either edge of RANGEB blanks the droop pull-down for about 1.5 ms.
+     - Row ``range_inrush`` (``rangestep`` prints ``iin_peak_ma`` for both
+       directions, every corner); design note "Range edge through the droop
+       pull-down".
+   * - 45
+     - The IP had no enable, input lockout, current limit or discharge.
+     - serious
+     - EN pin with a weak pull-down, lockout with hysteresis that resets the
+       soft start, replica current limit, discharge device in the sink leaf.
+     - Rows ``shutdown_current``, ``enable_*``, ``discharge_time``,
+       ``uvlo_*``, ``short_*``, ``ilim_onset`` and ``brownout_*``; planted
+       faults ``lockout_keeps_soft_start``, ``limit_sense_open`` and
+       ``discharge_off``.
+   * - 46
+     - A release from full load to no load undershot later (-1.26%), and the
+       range step down settled in 41 ms at no load, because a PMOS pass
+       cannot sink.
+     - minor
+     - A comparator-gated sink pulls VOUT down while X sits more than about
+       20 mV above REF.
+     - Rows ``load_step_zero_undershoot``, ``range_down_settle`` (no load,
+       every corner) and ``sink_threshold``.
+   * - 47
+     - A short ended without a soft start: the limit fought the droop
+       pull-down and the release overshot.
+     - serious
+     - LIMIT drains REFSS to REF and then lets it follow X, so the state is
+       set and the release is a soft start from where VOUT sits. In the
+       start-up state REFSS leads X by one threshold at most.
+     - Rows ``short_current``, ``short_overshoot``, ``short_recovery`` and
+       their 3.6 V and mismatch forms, in regulation and during the soft
+       start; design notes "Short during the soft start" and "Current limit
+       lifting X".
+   * - 48
+     - A reference selected while running, or a filtered reference still
+       settling at power-up, is not a settled reference.
+     - serious
+     - Not applicable yet. The bench supplies REF and cowlrail has no
+       reference select. The on-chip bandgap is later work, and this case
+       comes back with it.
+     - No row. Listed in ``signoff/pending`` as ``reference_select``.
+   * - 49
+     - The soft start's window contradicted a row already met, and a current
+       into MIM spreads 2.18 times over the corners.
+     - minor
+     - REFSS goes from 50 to 95% of REF in 1 to 2.5 ms, with the ramp current
+       set by REF over a poly resistor.
+     - Rows ``startup_soft_start`` (1 to 2.5 ms) and ``startup_from_lockout``
+       (5 ms).
+   * - 50
+     - The current budget of the new blocks was set at tt only.
+     - minor
+     - The new leaves draw a few microamperes. The bleed stays at 225 kOhm.
+     - Rows ``iq``, ``iq_every_corner`` and ``iq_mismatch``.
+   * - 51
+     - The falling lockout threshold may sit below where the loop works.
+     - serious
+     - The falling threshold is near 1.9 V, and the slow sweep down to 1.6 V
+       keeps VOUT within 5% of nominal or off.
+     - Rows ``uvlo_fall`` and ``uvlo_overshoot`` (``lockout``, both ranges,
+       with 8 mismatch samples at ss_cold and ff_hot).

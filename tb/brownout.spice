@@ -96,5 +96,24 @@ echo "restart_ms = $&restart_ms"
 echo "brown_over_pct = $&brown_over_pct"
 echo "iin_peak_ma = $&iin_peak_ma"
 echo "vout_dip_pct = $&vout_dip_pct"
+* Largest rise of VOUT in any 20 us once VIN is back, on a uniform 2 us grid in
+* a plot of its own
+set nominal_v = $&nominal
+linearize v(vout)
+let grid = v(vout)
+let grid_t = time
+let points = length(grid)
+let rise_max = 0
+let k = 0
+while k < points - 10
+  if grid_t[k] >= 8.22m
+    if grid[k + 10] - grid[k] > rise_max
+      let rise_max = grid[k + 10] - grid[k]
+    end
+  end
+  let k = k + 1
+end
+let rise_max_pct = 100*rise_max/$nominal_v
+echo "rise_max_pct = $&rise_max_pct"
 .endc
 .end

@@ -10,19 +10,20 @@ vrange vrangesrc 0 {1.8*sel18}
 rrange vrangesrc range 10k
 
 * ENABLE SEQUENCE
-* EN low for 5 ms, high at 5 ms, low at 12 ms with the load already off at 11.5 ms,
-* high again at 15 ms and low for 50 us at 16 ms, during the soft start. Edges 10 us.
-ven en 0 pwl(0 0 5m 0 5.01m 1.8 12m 1.8 12.01m 0 15m 0 15.01m 1.8 16m 1.8 16.01m 0 16.05m 0 16.06m 1.8)
+* EN low for 5 ms, high at 5 ms, low at 12 ms for 6 ms with the load already off
+* at 11.5 ms, high again at 18 ms and low for 50 us at 19 ms, during the soft
+* start. Edges 10 us.
+ven en 0 pwl(0 0 5m 0 5.01m 1.8 12m 1.8 12.01m 0 18m 0 18.01m 1.8 19m 1.8 19.01m 0 19.05m 0 19.06m 1.8)
 xdut vin 0 ref range en vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
-vload loadon 0 pwl(0 1 11.5m 1 11.51m 0 15m 0 15.01m 1)
+vload loadon 0 pwl(0 1 11.5m 1 11.51m 0 18m 0 18.01m 1)
 bload vout 0 i = v(loadon)*iload*max(v(vout), 0)/(1.2*(1 + 0.5*sel18))
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .control
 save v(vout) v(nominal) i(vsup)
-tran 2u 23m 0 2u uic
+tran 2u 26m 0 2u uic
 let nominal = v(nominal)[0]
 
 * Shutdown current over the last millisecond of the first EN low
@@ -36,20 +37,32 @@ let en_on_ms = 1000*(t_on - 5m)
 meas tran iin_on min i(vsup) from=5m to=11.5m
 let en_inrush_ma = -1000*iin_on
 
-* EN falling at no load: time to VOUT below 0.1 V
-meas tran t_off when v(vout)=0.1 fall=1 from=12m
-let discharge_ms = 1000*(t_off - 12m)
-
-* EN low for 50 us during the soft start: inrush after the restart
-meas tran iin_re min i(vsup) from=16m to=23m
-let restart_inrush_ma = -1000*iin_re
-meas tran t_re when band=0.02 cross=last from=16m to=23m
-let restart_on_ms = 1000*(t_re - 16.06m)
-
-* Dips below the running peak, after each EN rise once VOUT has passed 10%
+* EN falling at no load: time to VOUT below 0.1 V. An output still above it
+* when EN rises again reads the whole 6 ms window.
 let vout = v(vout)
 let times = time
 let points = length(vout)
+let t_off = 18m
+let k = points - 1
+while k > 0
+  if times[k] > 12m
+    if times[k] < 18m
+      if vout[k] < 0.1
+        let t_off = times[k]
+      end
+    end
+  end
+  let k = k - 1
+end
+let discharge_ms = 1000*(t_off - 12m)
+
+* EN low for 50 us during the soft start: inrush after the restart
+meas tran iin_re min i(vsup) from=19m to=26m
+let restart_inrush_ma = -1000*iin_re
+meas tran t_re when band=0.02 cross=last from=19m to=26m
+let restart_on_ms = 1000*(t_re - 19.06m)
+
+* Dips below the running peak, after each EN rise once VOUT has passed 10%
 let running = 0
 let dip_on = 0
 let dip_re = 0
@@ -67,8 +80,8 @@ while k < points
       end
     end
   end
-  if times[k] > 16.06m
-    if times[k] < 16.08m
+  if times[k] > 19.06m
+    if times[k] < 19.08m
       let running = 0
     end
     if vout[k] > running

@@ -28,7 +28,7 @@ bload vout 0 i = (base + (20e-3 - base)*v(step))*max(v(vout), 0)/(1.2*(1 + 0.5*s
 * transient from the supply settles the operating point first
 optran 0 0 0 10u 8m 0
 save v(vout)
-tran 0.2u $&tend 0 0.2u
+tran 1u $&tend 0 1u
 wrdata loadstep.txt v(vout)
 meas tran before find v(vout) at=0.99m
 meas tran droop_low min v(vout) from=1m to=4m

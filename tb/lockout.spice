@@ -1,8 +1,9 @@
 cowlrail input lockout thresholds
 .include ../spice/cowlrail.spice
 
-* SUPPLY RAMPED UP TO 3.3 V AND DOWN TO 1.6 V AT 0.33 V/MS, REFERENCE, RANGE
-vsup vsup 0 pwl(0 0 10m 3.3 12m 3.3 17.15m 1.6 18m 1.6)
+* SUPPLY RAMPED UP TO 3.3 V AT 1 V/MS, HELD WHILE THE SOFT START ENDS, AND DOWN
+* TO 1.6 V AT 1 V/MS, REFERENCE, RANGE
+vsup vsup 0 pwl(0 0 3.3m 3.3 8m 3.3 9.7m 1.6 10m 1.6)
 rsup vsup vin 0.1
 vref vrefsrc 0 1.2
 xrref vrefsrc ref 0 sky130_fd_pr__res_high_po_0p35 L=149.3
@@ -18,10 +19,12 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .control
 save v(vin) v(vout) v(nominal) v(xdut.xcore.xstart.run)
-tran 5u 18m 0 5u uic
+tran 5u 10m 0 5u uic
 let nominal = v(nominal)[0]
+* RUN is read against VIN only above 1.4 V, where its logic has a supply
 let run_level = v(xdut.xcore.xstart.run)/max(v(vin), 0.1)
-meas tran t_on when run_level=0.5 rise=1
+meas tran t_supply when v(vin)=1.4 rise=1
+meas tran t_on when run_level=0.5 rise=1 from=$&t_supply
 meas tran t_off when run_level=0.5 fall=last
 meas tran uvlo_rise_v find v(vin) at=$&t_on
 meas tran uvlo_fall_v find v(vin) at=$&t_off

@@ -1,6 +1,6 @@
 cowlrail power-up
 .include ../spice/cowlrail.spice
-.param ramp_us=100 range_open=0
+.param ramp_us=100 range_open=0 constant_load=0
 
 * SUPPLY RAMP, REFERENCE, RANGE
 vsup vsup 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -15,7 +15,10 @@ rrange vrangesrc range {10k + range_open*1e12}
 xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
-rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)}
+* constant_load = 1 swaps the resistor for a current that holds iload above
+* 0.2 V, as a converter's supply draws, and folds back below it
+rload vout 0 {1.2*(1 + 0.5*sel18)/max(iload, 1e-9)/max(1 - constant_load, 1e-9)}
+bload vout 0 i = constant_load*iload*min(1, max(v(vout), 0)/0.2)
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .csparam ramp={ramp_us}

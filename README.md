@@ -14,31 +14,34 @@ instead of multiplied by 1.5.
 ## Block diagram
 
 ```
- VIN ──┬─────────────────────┬───────────────────────────────┐
-       │                     │                          cowlrail_pass
-  cowlrail_bias         cowlrail_ea                      S ┤ PMOS 8 mm / 1 um
-   REF ─ soft start ─ REFSS ──► INN       OUT ── GATE ───G ┤
-   FB  ─┐                                                D ┤
-   X   ─┴ switch (HOLD) ─ FBEA ──► INP                      └──┬── VOUT ── 1 uF + 100 mOhm
-   HOLD ──────────────────────► HOLD                           │
-   GATE pull-up while HOLD, 225 kOhm bleed on VOUT             │
-   IBEA ─► EA   IBAUX ─► aux                                   │
-       │         cowlrail_aux  OUT ── FBO = FB                 │
-       │          INP ◄── X    INN ◄── N                       │
-       │                                                       │
-       │  cowlrail_fbnet:  R1 ∥ C_B ∥ range switch  VOUT ─ X
-       │                   R2                       X ─ VSS
-       │                   R3 ∥ C3                  FBO ─ N
-       │                   C4                       N ─ VSS
- RANGE ── ratioed inverter ── RANGEB (switch on for 1.2 V)
+ VIN ──┬──────────────┬───────────────┬──────────────────────────┐
+       │              │               │                    cowlrail_pass
+  cowlrail_bias   cowlrail_start  cowlrail_ea                 S ┤ PMOS 8 mm / 1 um
+   IBEA, IBAUX,    EN, lockout     INN ◄── REF   OUT ── GATE ──G ┤
+   IBSK, IBST,     REFSS ramp      INP ◄── FBEA                D ┤
+   IBRG            state, HOLD     HOLD                          └──┬── VOUT ── 1 uF + 100 mOhm
+   RANGE ─► RANGEB start-up amp ──────────────────► GATE            │
+       ▲ OFF       FB switch ──► FBEA                               │
+       └────────── OFF                cowlrail_ilim: GATE ◄─ LIMIT  │
+                   LIMIT ◄────────── replica of the pass            │
+                                      cowlrail_sink: VOUT ─ VSS ────┤
+       cowlrail_aux  OUT ── FBO = FB                                │
+        INP ◄── X    INN ◄── N                                      │
+       cowlrail_fbnet:  R1 ∥ C_B ∥ range switch  VOUT ─ X ──────────┘
+                        R2                       X ─ VSS
+                        R3 ∥ C3                  FBO ─ N
+                        C4                       N ─ VSS
 ```
 
 ## Blocks
 
-Each block is one xschem leaf schematic in `xschem/`, with the reason for each
-size beside the device. The level above is `spice/cowlrail.spice`: `cowlrail`
-and `cowlrail_open`, which splits the feedback point into FBO and FBI for loop
-measurements and carries the estimated wire loads of the nets between blocks.
+The bias, the error amplifier, the auxiliary amplifier, the feedback network
+and the pass device are xschem leaf schematics in `xschem/`. The start-up,
+current-limit and sink leaves are hand-written SPICE subcircuits in
+`spice/cells/`. Each carries the reason for each size beside the device. The
+level above is `spice/cowlrail.spice`: `cowlrail` and `cowlrail_open`, which
+splits the feedback point into FBO and FBI for loop measurements and carries
+the estimated wire loads of the nets between blocks.
 
 | Cell | Ports | Topology |
 |---|---|---|
@@ -46,14 +49,18 @@ measurements and carries the estimated wire loads of the nets between blocks.
 | cowlrail_ea | VIN VSS INP INN OUT IBIAS HOLD | current-mirror OTA with an NMOS input pair, cascoded mirrors and asymmetric Miller compensation (R_x 3.2 MOhm, C_c 41 pF), about 46 uA; a droop pull-down on OUT that is off in regulation and held off while HOLD is high |
 | cowlrail_aux | VIN VSS INP INN OUT IBIAS | telescopic cascode OTA with an NMOS input pair and a low-voltage cascode PMOS mirror, 41 uA tail |
 | cowlrail_fbnet | VOUT X FBO N RANGEB VSS | resistive divider (R1 100 kOhm, R2 200 kOhm) with speed-up capacitor C_B 149 pF and a native range switch across R1, and the boost network R3 4.4 MOhm with C3 and C4 as 22 and 88 MIM units; 192 units of 30 um x 30 um in all |
-| cowlrail_bias | VIN VSS RANGE IBEA IBAUX ISINK RANGEB REF REFSS HOLD FB FBDIV FBEA GATE | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch; ratioed RANGE inverter with a 0.2 uA pull-down; the soft start, HOLD, the feedback switch and the GATE pull-up described below; a 225 kOhm bleed from VOUT |
+| cowlrail_bias | VIN VSS RANGE OFF IBEA IBAUX IBSK RANGEB IBST IBRG | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch, switched off by OFF; ratioed RANGE inverter with a 0.2 uA pull-down |
+| cowlrail_start | VIN VSS REF EN RANGEB X N FBO FB IBAUX VOUT GATE LIMIT IBST IBRG REFSS HOLD FBEA OFF | EN input with a weak pull-down; input lockout (13 MOhm poly divider with switched hysteresis, REF-biased comparator, headroom detector); start-up state kept as REFSS below REF; soft-start ramp from a native follower on REF; PI start-up amplifier (PMOS pair, integrator with zero) driving GATE through a 1:250 diode mirror; feedback switch; range-edge blanking of the droop pull-down; 225 kOhm bleed on VOUT |
+| cowlrail_ilim | VIN VSS GATE VOUT LIMIT | replica current limit: one finger of the pass device into a sense resistor, an NMOS threshold with a dead-zone mirror that pulls GATE up, and a LIMIT flag; VOUT is not connected |
+| cowlrail_sink | VIN VSS VOUT X REF DIS IB | comparator-gated NMOS sink (X against REF, about 20 mV offset) and an enable discharge device on VOUT |
 
 | Pin | Direction | Meaning |
 |---|---|---|
-| VIN | supply | 2.5 V to 3.6 V |
+| VIN | supply | 2.5 V to 3.6 V; the lockout releases at most 2.35 V rising and holds above 1.7 V falling |
 | VSS | ground | |
-| REF | input | 1.2 V reference; no DC current, loaded by the soft-start switch and the EA gates |
+| REF | input | 1.2 V reference; no DC current, loaded by the comparators and the EA gates |
 | RANGE | input | high (1.6 V to VIN) selects 1.8 V, low (at most 0.4 V) or open selects 1.2 V |
+| EN | input | high (at least 1.1 V) enables; low (at most 0.4 V) or open disables and discharges VOUT |
 | VOUT | output | 1.2 V or 1.8 V, 0 to 20 mA, 1 uF with 100 mOhm ESR |
 
 Every device on VIN is a 5 V device, every resistor is res_high_po and every
@@ -67,22 +74,36 @@ a replica. Its current grows exponentially once FB falls more than a few tens
 of mV below REF, and after a 1 uA subtraction a 1:100 mirror pulls milliamperes
 out of GATE. At rest the stack carries less than half of the subtracted
 current, so the path is off and leaves the loop's small-signal figures
-unchanged.
+unchanged. Either edge of RANGEB blanks it for about 1.5 ms, because the
+divider step on a range change would otherwise turn it fully on.
 
-### Power-up
+### Start-up and protection
 
-The error amplifier never sees REF directly. In cowlrail_bias a chain of eight
-long PMOS devices charges a 22 pF soft-start capacitor (SS) from the bias, and
-a native switch with SS on its gate passes REF to REFSS, so REFSS follows SS up
-to REF in more than 1 ms. While SS is still low, HOLD is high. HOLD keeps the
-droop pull-down off, adds a 16 uA pull-up on GATE, and feeds the EA from the
-divider tap X instead of FB, because the auxiliary amplifier's output is not
-valid until it has supply. Once SS is within about a threshold of VIN, HOLD
-falls and FB takes over. A 225 kOhm bleed on VOUT keeps a small load on the
-output with no external load, for the phase valley at no load.
+While VIN is below the lockout threshold or EN is low, OFF turns the bias off,
+the pass device is held off, REFSS is discharged and the discharge device in
+cowlrail_sink pulls VOUT to 0 V. Once both let go, a delay of about 0.2 ms lets
+the error amplifier's bias settle while GATE is parked at the pass device's
+threshold, and then REFSS ramps from 0 V at about 0.35 V/ms.
 
-The dip after the first rise (`startup_dip`) is still above 1% at ss_cold and
-ff_hot, and is open (see Results).
+The start-up state is REFSS below REF. While it is set, the start-up amplifier
+integrates X against REFSS and drives GATE through a diode that mirrors 1:250
+into the pass device, so VOUT follows the ramp from 0 V. The error amplifier
+reads REF on both inputs, the droop pull-down is off (HOLD) and the auxiliary
+amplifier is off with its output and N held at X. When REFSS passes REF the
+state clears, the EA reads X for about 50 us while the auxiliary loop wakes,
+and then FB. REFSS then charges on to VIN, so no input change inside 2.5 V to
+3.6 V can set the state again.
+
+The current limit senses a replica finger of the pass device. Above about
+33 mA at tt it pulls GATE up and raises LIMIT. LIMIT drains REFSS towards REF
+with about 80 uA, and once the state is set REFSS follows X down, so the
+release after a short is a soft start from where VOUT sits. In the start-up
+state REFSS may lead X by one NMOS threshold at most, which keeps a short
+during the soft start from ending above the ramp.
+
+In regulation the sink turns on only while X sits more than about 20 mV above
+REF, beyond the loop's own error, and pulls the output back after a load
+release.
 
 ## Layout
 
