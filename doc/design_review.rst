@@ -421,3 +421,64 @@ the schematic.
        keeps VOUT within 5% of nominal or off.
      - Rows ``uvlo_fall`` and ``uvlo_overshoot`` (``lockout``, both ranges,
        with 8 mismatch samples at ss_cold and ff_hot).
+   * - 52
+     - Into a constant 20 mA load at ss_cold, 2.5 V, on the 1.2 V range, the
+       start-up stalls with VOUT at 0.152 V. The start-up amplifier's output
+       can rise only one gate-source voltage above REFSS, so after XRG and
+       the pull-up beside the diode it delivers about 5.6 mA at REFSS 0.35 V
+       and 15 mA near REF. The REFSS clamp then holds REFSS below REF, and
+       the state never clears. At tt the same load lags the ramp and the
+       hand-over dips 4.3%.
+     - serious
+     - Open. A stronger stage (XRG 4 or 6.6 kOhm) starts it but raises the
+       ff_hot start-up dip to about 5%.
+     - Row ``startup_constant_load`` (``powerup`` with ``constant_load = 1``,
+       2.5 V, every corner), listed in ``signoff/pending``.
+   * - 53
+     - A short released during the soft start restarts as a step: 13.3% of
+       nominal within 20 us on the 1.8 V range and 19.9% on the 1.2 V range,
+       tt, 2.5 V. The overshoot above nominal is at most 0.55%.
+     - serious
+     - Open. LIMIT never asserts there, because the start-up amplifier
+       saturates below the limit, and the clamp leaves REFSS one threshold
+       above X.
+     - Rows ``short_overshoot`` and ``short_recovery`` judge the release
+       against nominal. Listed in ``signoff/pending`` as
+       ``review_short_release_step``.
+   * - 54
+     - A 20 mA to 0 load release during the soft start lifts VOUT 19.4%
+       within 20 us, and the state's clear overshoots by 3.29% at tt, 3.3 V,
+       on the 1.8 V range.
+     - serious
+     - Open. The state clears when REFSS passes REF, whatever X does.
+     - No row yet. Listed in ``signoff/pending`` as
+       ``review_soft_start_load_release``.
+   * - 55
+     - The shutdown current is 4 to 5.8 uA at ff_hot, 3.6 V. In shutdown the
+       EA's droop replica node floats near 1.65 V, its native followers
+       conduct, and HOLD holds the pull node at VSS.
+     - serious
+     - Open. Pulling IBEA to VSS in shutdown brought it to 1.64 uA in a
+       hand-edited deck. A shutdown device inside the drawn EA is needed.
+     - Row ``shutdown_current``, listed in ``signoff/pending``.
+   * - 56
+     - The start-up state toggles 4 to 6 times within 4 us when it clears.
+     - minor
+     - Open. The end-of-ramp comparator has no hysteresis. No effect on VOUT
+       was seen.
+     - Listed in ``signoff/pending`` as ``review_state_chatter``.
+   * - 57
+     - The lockout bench read a rising threshold of 0.089 V at ss_cold,
+       because RUN over VIN reads about 0.5 while the logic has no supply.
+     - minor
+     - The bench reads RUN only once VIN is above 1.4 V.
+     - Rows ``uvlo_rise`` and ``uvlo_hysteresis``.
+
+The reviewer of 52 to 57 also ran cases that held, at tt unless named: EN
+low for 50 us across a RANGE step from 0 to 1.8 V in regulation (a full
+restart, 13.8 mA input peak, within 2% 3.63 ms after EN fell); EN tied high
+while VIN ramps to 2.5 V in 1 ms (0.50% overshoot, 10.7 mA); supply dips from
+3.3 V to 1.95 V and to 1.92 V for 200 us at tt, ss_cold and ff_hot (no
+restart, within 0.36%); and the EN threshold at 0.55 to 0.61 V (ff_hot) and
+0.90 to 0.95 V (ss_cold). These were hand-edited decks of the schematic
+leaves with the extracted core, not project benches.

@@ -96,7 +96,7 @@ and then FB. REFSS then charges on to VIN, so no input change inside 2.5 V to
 
 The current limit senses a replica finger of the pass device. Above about
 33 mA at tt it pulls GATE up and raises LIMIT. LIMIT drains REFSS towards REF
-with about 80 uA, and once the state is set REFSS follows X down, so the
+with about 3 uA, and once the state is set REFSS follows X down, so the
 release after a short is a soft start from where VOUT sits. In the start-up
 state REFSS may lead X by one NMOS threshold at most, which keeps a short
 during the soft start from ending above the ramp.
