@@ -174,6 +174,8 @@ model-sweeps: netlists layout model
 	tclsh scripts/model_sweeps.tcl build/model-sweeps doc/model_sweeps.rst
 
 # CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
+# (make -j 4 crossings runs four benches of two simulations each on 8 cores)
+CROSSING_JOBS = 2
 CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES = ea aux bias_dc pass fbnet_noise auxloop noise loop psrr regulation powerup \
 	holdstep linestep brownout lockout enable short ilim_onset
@@ -187,7 +189,7 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
 build/crossings/%.done: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	    signoff sim crossings/cowlrail_crossings.toml $* --corner $$corner $(CROSSING_AT_$*) \
+	    signoff sim crossings/cowlrail_crossings.toml $* --corner $$corner -j $(CROSSING_JOBS) $(CROSSING_AT_$*) \
 	        > build/crossings/$$corner.$*.log 2>&1; \
 	    echo "$* $$corner: exit $$?"; \
 	done

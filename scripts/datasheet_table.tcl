@@ -158,11 +158,14 @@ proc main {values_path run output configs} {
     close $channel
 }
 
-if {[llength $argv] < 4} {
-    puts stderr "usage: datasheet_table.tcl VALUES.csv RUN OUTPUT.rst CONFIG.toml..."
-    exit 1
-}
-if {[catch {main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} message]} {
-    puts stderr "datasheet_table: $message"
-    exit 1
+# Run as a script; scripts/results_table.tcl sources the procedures only
+if {[file tail $::argv0] eq "datasheet_table.tcl"} {
+    if {[llength $argv] < 4} {
+        puts stderr "usage: datasheet_table.tcl VALUES.csv RUN OUTPUT.rst CONFIG.toml..."
+        exit 1
+    }
+    if {[catch {main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} message]} {
+        puts stderr "datasheet_table: $message"
+        exit 1
+    }
 }
