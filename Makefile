@@ -13,7 +13,7 @@ LAYOUTS := build/layout/cowlrail_aux.gds build/layout/cowlrail_fbnet.gds build/l
 PLOTS := $(LAYOUTS:build/layout/%.gds=doc/%.png)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout model model-sweeps plots datasheet plot-tools typical check range12-noise-check crossings clean
+.PHONY: all netlists layout model model-sweeps plots datasheet plot-tools typical check tables range12-noise-check crossings clean
 
 all: netlists layout model
 
@@ -194,6 +194,18 @@ build/crossings/%.done: netlists
 	    echo "$* $$corner: exit $$?"; \
 	done
 	@touch $@
+
+# TABLES from the figures that make check left in build/signoff/
+RUN ?= $(error name the run that made the figures: make tables RUN=...)
+FIGURES = build/signoff/$(1)/spec/values.csv signoff/$(1)$(2).toml
+tables:
+	tclsh scripts/results_table.tcl "$(RUN)" README.md signoff/pending \
+	    $(call FIGURES,cowlrail,.limits) $(call FIGURES,cowlrail,) \
+	    $(call FIGURES,cowlrail_ea,.limits) $(call FIGURES,cowlrail_ea,) \
+	    $(call FIGURES,cowlrail_aux,.limits) $(call FIGURES,cowlrail_aux,) \
+	    $(call FIGURES,cowlrail_fbnet,.limits) $(call FIGURES,cowlrail_fbnet,)
+	tclsh scripts/datasheet_table.tcl build/signoff/cowlrail/spec/values.csv "$(RUN)" \
+	    doc/characteristics.rst signoff/cowlrail.limits.toml signoff/cowlrail.toml
 
 # TESTS AND SIGN-OFF, as CI runs them
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -19,7 +19,7 @@ Figures
 -------
 
 Unless a row says otherwise, every figure comes from one run: ``.ci/run`` on a
-clean clone of commit 02d5ce8, which runs ``signoff run`` on each
+clean clone of commit COMMIT, which runs ``signoff run`` on each
 configuration in ``signoff/``. The corners are:
 
 .. list-table::
@@ -50,9 +50,9 @@ The view column says what was simulated:
 
 - extracted: the error amplifier, the auxiliary amplifier and the feedback
   network are the netlists that Magic extracted from their drawn layouts
-  (capacitance only), and the pass device and the bias are schematic.
-  ``signoff`` prints these rows as "met on the schematic" because two leaves
-  have no layout yet.
+  (capacitance only), and the pass device, the bias and the start-up,
+  current-limit and sink leaves are schematic. ``signoff`` prints these rows
+  as "met on the schematic" because five leaves have no layout yet.
 - schematic: the block's own schematic netlist.
 - model: the SystemVerilog noise model with parameters from block
   simulations of the extracted core at the same corner.
@@ -74,12 +74,16 @@ Pins
      -
    * - REF
      - input
-     - 1.2 V reference, no DC current, loaded by the soft-start switch and
-       the EA gates
+     - 1.2 V reference, no DC current, loaded by the comparators, the
+       soft-start follower and the EA gates
    * - RANGE
      - input
      - high (1.6 V to VIN) selects 1.8 V, low (at most 0.4 V) or open selects
        1.2 V through a 0.2 uA pull-down
+   * - EN
+     - input
+     - high (at least 1.1 V) enables; low (at most 0.4 V) or open disables,
+       holds the pass device off and discharges VOUT
    * - VOUT
      - output
      - 1.2 V or 1.8 V, 0 to 20 mA
@@ -108,208 +112,15 @@ Electrical characteristics
 --------------------------
 
 Min and max are the least and greatest value over the three corners and over
-the loads, ranges and ramps that the row runs. Typ is the worst value at tt,
-against the row's limit. A row that runs at fewer corners says so in its
-condition.
+the loads, ranges, ramps and mismatch samples that the row runs. Typ is the
+value at tt with the least margin against the row's limit. A row that runs at
+fewer corners says so. The last column gives the verdict and what was
+simulated, as ``signoff`` recorded it. ``make tables`` writes the table from
+the run's figures; its first lines name the run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 26 8 8 8 12 12
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Condition
-     - Min
-     - Typ
-     - Max
-     - Limit
-     - View
-   * - Output noise, 10 Hz to 100 kHz (uVrms)
-     - 1.8 V, 10 mA
-     - 15.7
-     - 17.9
-     - 20.7
-     - at most 60 (stretch 30)
-     - extracted
-   * - Output noise with mismatch (uVrms)
-     - 1.8 V, 10 mA, 8 samples at ss_cold and ff_hot
-     - 15.7
-     -
-     - 20.8
-     - at most 60
-     - extracted
-   * - Reference noise ratio
-     - 1.8 V, 10 mA, tt only
-     -
-     - 0.227
-     -
-     - at most 0.4
-     - extracted
-   * - Reference noise ratio
-     - 1.8 V, 10 mA
-     - 0.223
-     - 0.223
-     - 0.224
-     - at most 0.4
-     - model
-   * - Model against transistors, integrated noise (%)
-     - 1.8 V, 10 mA
-     - 2.94
-     - 2.99
-     - 3.07
-     - at most 20
-     - model and extracted
-   * - Loop phase margin (deg)
-     - 0.1 and 20 mA, both ranges
-     - 52.4
-     - 57.9
-     - 71.5
-     - at least 45
-     - extracted
-   * - Loop phase margin (deg)
-     - no load, both ranges
-     - 52.7
-     - 54.7
-     - 56.2
-     - at least 45
-     - extracted
-   * - Phase valley margin (deg)
-     - 0, 0.1 and 20 mA, both ranges
-     - 11.2
-     - 11.2
-     - 65.2
-     - at least 10
-     - extracted
-   * - Dropout (mV)
-     - 1.8 V, 20 mA, ss_cold only
-     -
-     -
-     - 86.8
-     - at most 300
-     - extracted
-   * - Supply rejection at 10 kHz (dB)
-     - 1.8 V, 10 mA, 2.5 V input
-     - 45.4
-     - 47.0
-     - 48.3
-     - at least 40
-     - extracted
-   * - Supply rejection at 10 Hz (dB)
-     - 1.8 V, 10 mA, corner supply and 2.5 V
-     - 70.8
-     - 75.2
-     - 82.2
-     - at least 55
-     - extracted
-   * - Supply rejection at 1 kHz (dB)
-     - 1.8 V, 10 mA, corner supply and 2.5 V
-     - 58.6
-     - 59.2
-     - 59.8
-     - at least 55
-     - extracted
-   * - Quiescent current (uA)
-     - no load, 1.8 V, corner supply
-     - 78.4
-     - 106.9
-     - 148.8
-     - at most 120 at tt, 160 at every corner
-     - extracted
-   * - Quiescent current with mismatch (uA)
-     - 8 samples at ss_cold and ff_hot
-     - 74.6
-     -
-     - 152
-     - at most 160
-     - extracted
-   * - Output error (%)
-     - 0.1 and 20 mA, both ranges
-     - -0.012
-     - 0.022
-     - 0.032
-     - within 2
-     - extracted
-   * - Output error with mismatch (%)
-     - 16 samples at each corner
-     - -0.35
-     - 0.53
-     - 0.53
-     - within 1 at tt, 2 at the corners
-     - extracted
-   * - Load-step droop (%)
-     - 0.1 to 20 mA in 1 us, both ranges
-     - 2.78
-     - 4.00
-     - 4.39
-     - at most 5
-     - extracted
-   * - Load-step overshoot (%)
-     - 20 to 0.1 mA in 1 us, both ranges
-     - 3.18
-     - 3.89
-     - 4.15
-     - at most 5
-     - extracted
-   * - Power-up settling to 2% (ms)
-     - 10 mA, both ranges
-     - 5.8
-     - 6.9
-     - 6.9
-     - at most 10
-     - extracted
-   * - Power-up peak input current (mA)
-     - 10 mA, both ranges, 10 us and 10 ms ramps
-     - 14.1
-     - 20.9
-     - 20.9
-     - at most 40
-     - extracted
-   * - Power-up dip after the first rise (%)
-     - 10 mA, both ranges, 10 us and 10 ms ramps
-     - 0.07
-     - 0.80
-     - 28.4
-     - at most 1
-     - extracted, open
-   * - Soft start, REFSS from 50% to 95% of REF (ms)
-     - 10 mA, both ranges, both ramps
-     - 1.14
-     - 1.73
-     - 2.49
-     - at least 1
-     - extracted
-   * - Range step up, settling to 2% (ms)
-     - 0, 0.1 and 20 mA, tt only
-     - 0.048
-     - 0.065
-     - 0.065
-     - at most 10
-     - extracted
-   * - Range step down, settling to 2% (ms)
-     - 0, 0.1 and 20 mA, tt only
-     - 0.30
-     - 41
-     - 41
-     - at most 80
-     - extracted
-   * - Pass device on-resistance (Ohm)
-     - Vsg 1.8 V
-     - 4.07
-     - 4.28
-     - 4.67
-     - at most 10
-     - schematic
-   * - Bias supply sensitivity (%/V)
-     - VIN 2.0 V to 3.6 V
-     - 1.93
-     - 2.16
-     - 2.58
-     - at most 5
-     - schematic
-
-The power-up dip is the one row that misses a limit at the locked corners.
-It reaches 1.17% at ss_cold (1.2 V range, 10 us ramp) and 28.4% at ff_hot with
-a 10 ms ramp, because the soft start begins while VIN is still too low for the
-amplifiers' NMOS input pairs. Inrush stays at or below 21 mA in every case.
+OPENROWS
 
 Typical curves
 --------------
@@ -402,40 +213,62 @@ RANGE pin
    RANGE high selects 1.8 V. Low, or left open, selects 1.2 V through a
    0.2 uA pull-down. A ratioed inverter drives a native switch across R1.
 
-Power-up
-   A soft start on the reference side brings REFSS up to REF in more than
-   1 ms. While it ramps, HOLD keeps the droop pull-down off and adds a 16 uA
-   pull-up on GATE. With the divider tap read during HOLD, VOUT sits 2 to 4%
-   below nominal until HOLD falls (near 7 ms at tt in the power-up plot) and
-   then steps to its final value. Power-up settles within 6.9 ms, with at
-   most 21 mA of input current. The dip after the first rise is not yet within 1% at every
-   corner (see above), so a load that cannot tolerate a brief fall of VOUT
-   during start-up should stay in reset until power-up has settled. There is
-   no restart after a supply dip, and about 80 mA flows when VIN recovers.
+Power-up and input lockout
+   The lockout holds the regulator off until VIN rises past about 2.2 V and
+   turns it off again below about 1.9 V (rows ``uvlo_rise``, ``uvlo_fall``
+   and ``uvlo_hysteresis``). About 0.2 ms after it lets go, REFSS ramps from
+   0 V and a start-up amplifier makes VOUT follow it from 0 V, so the input
+   current stays near the load current plus the output capacitor's charge
+   (rows ``startup_inrush`` and ``startup_inrush_20ma``). VOUT is within 2% of
+   nominal less than 5 ms after the lockout lets go (row
+   ``startup_from_lockout``).
+
+Enable and shutdown
+   EN high enables. EN low or open turns off the bias, holds the pass device
+   off, discharges REFSS, and pulls VOUT to 0 V through the discharge device
+   (row ``discharge_time``, no load). The input current in shutdown is row
+   ``shutdown_current``; it is open at ff_hot (see above). EN rising starts
+   under the soft start as at power-up.
+
+Supply dips
+   A dip that stays above the falling lockout threshold is ridden through
+   (row ``brownout_line``, 3.3 V to 2.2 V for 200 us). A deeper dip turns the
+   regulator off, and its recovery is a soft start (rows ``brownout_*``).
+   Such a restart, like one after a short EN pulse during the soft start,
+   still dips by more than 1% before it follows the ramp (see above).
+
+Short circuit and current limit
+   A replica of the pass device pulls GATE up above about 33 mA at tt, and
+   the input current in a 1 Ohm short stays below 80 mA (rows
+   ``short_current*``). While the limit acts, the soft start follows VOUT
+   down, so the release is a soft start from where VOUT sits (rows
+   ``short_overshoot*`` and ``short_recovery*``). Up to 25 mA at 2.5 V the
+   output stays within 2% (row ``ilim_onset``).
+
+Output sink
+   In regulation a comparator-gated sink pulls VOUT down only while the
+   feedback tap sits more than about 20 mV above REF, such as after a load
+   release from 20 mA to 0 (row ``load_step_zero_undershoot``).
 
 Range changes
-   Going from 1.2 V to 1.8 V settles within 0.075 ms with at most 0.73%
-   overshoot (tt in CI; ss_cold and ff_hot from ``make rangestep-corners`` on
-   commit 57faed1). Going from 1.8 V to 1.2 V relies on the load to
-   discharge the output, because a PMOS pass device cannot sink. With no
-   load it takes up to 43.8 ms (ss_cold), 6.8 ms at 0.1 mA and 0.36 ms at
-   20 mA.
+   The range-step rows run at every corner. Going from 1.8 V to 1.2 V, the
+   sink pulls the output down, so the step settles at no load within 5 ms
+   (row ``range_down_settle``). The droop pull-down is blanked for about
+   1.5 ms after either edge, and the input current on a range edge stays
+   below 40 mA (row ``range_inrush``).
 
 Load steps
-   A 0.1 mA to 20 mA step with 1 us edges droops by at most 4.39% (1.2 V
-   range, ss_cold) and the 20 mA to 0.1 mA step overshoots by at most 4.15%.
-   The output is back within 0.5% of its settled value 0.90 to 1.01 ms
-   after the load rises and 0.64 to 1.19 ms after it falls, the slowest
-   being ss_cold on the 1.2 V range. The recovery follows R3 (C3 + C4), the
-   feedback network's slow node.
+   The droop and overshoot of a 0.1 mA to 20 mA step with 1 us edges, and the
+   undershoot of a 20 mA to 0 release, are rows ``load_step_*``. The recovery
+   follows R3 (C3 + C4), the feedback network's slow node.
 
 Drawn core
 ----------
 
 The error amplifier, the auxiliary amplifier and the feedback network are
 drawn with Magic's device generators and pass DRC in Magic and KLayout with
-zero errors and LVS with an exact match. The pass device and the bias are
-not drawn yet.
+zero errors and LVS with an exact match. The pass device, the bias and the
+start-up, current-limit and sink leaves are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -461,17 +294,21 @@ not drawn yet.
 Not covered yet
 ---------------
 
-- The power-up dip misses its 1% limit at ss_cold and ff_hot, and at three
-  crossings outside the locked corners (up to 71.3% at ss, -40 C with low R
-  and C and a 10 ms ramp).
+Every item below is listed in ``signoff/pending`` with its best figure.
+
+- The restart after a deep supply dip or a 50 us EN pulse during the soft
+  start dips by more than 1% (rows ``brownout_dip`` and
+  ``enable_restart_dip``).
+- The shutdown current exceeds 1 uA at ff_hot (row ``shutdown_current``).
 - Outside the locked corners, the EA's white noise reaches 44.1 nV/rtHz at
   125 C (limit 40) and the 1 kHz supply rejection falls to 53.6 dB at ff,
   125 C with high R and C, 2.5 V (limit 55). See ``doc/crossings.rst``.
-- There is no restart after a supply dip, VOUT is 2 to 4% low while HOLD is
-  high, HOLD has little margin at low VIN, and the leakage of the soft-start
-  nodes at 125 C is not modelled.
+- A short released during the soft start, and a load release during the
+  soft start, move VOUT in steps of 13 to 20% of nominal within 20 us.
+- The leakage of the soft-start nodes at 125 C is not modelled, and there is
+  no reference select yet.
 - The kit gives the conducting native switches NaN channel noise, so no noise
   figure here includes them. Their 240 Ohm would add 2.8 nV/rtHz at the EA
   input.
-- The pass device and the bias are schematic, and only one output capacitor
-  has been simulated.
+- The pass device, the bias and the start-up, current-limit and sink leaves
+  are schematic, and only one output capacitor has been simulated.

@@ -9,7 +9,8 @@ changed blocks against the specification (25 to 34). The crossings gave 35
 to 37, and the noise model 38 to 40. A review of the start-up and protection
 plan gave 41 to 51, and a reviewer who had no part in the start-up, current
 limit and sink leaves read them against the specification and tried mode
-changes that no row names (52 on). Each finding below is kept with the test
+changes that no row names (52 to 57); 58 and 59 came from the sign-off
+runs of the rebuilt start-up. Each finding below is kept with the test
 or run that now covers it.
 Findings 1 to 15 were judged on the schematic. From 16 on, a figure names its
 run. Runs marked extracted simulate cowlrail_ea, cowlrail_aux and
@@ -158,9 +159,12 @@ the schematic.
        lets go. See the design note "Power-up through the droop pull-down".
      - Rows ``startup_dip``, ``startup_inrush``, ``startup_soft_start``,
        ``startup_time``, ``startup_final`` (10 us and 10 ms ramps, both
-       ranges, every corner). Inrush is at most 21 mA everywhere. The dip is
-       open at ss_cold (1.17%, 1.2 V, 10 us ramp) and at ff_hot with a 10 ms
-       ramp (28.4%); see ``signoff/pending``.
+       ranges, every corner). With the HOLD design the dip was open at
+       ss_cold (1.17%) and at ff_hot with a 10 ms ramp (28.4%). With the
+       rebuilt start-up leaf it is at most 0.73% at tt, 0.98% at ss_cold and
+       0.67% at ff_hot over 10 us, 100 us and 10 ms ramps to 2.5 V and 3.6 V
+       (``signoff sim`` of ``powerup``, schematic start-up leaves, extracted
+       core).
    * - 18
      - The phase valley below crossover at no load left less than 10 deg
        against -180 deg (9.0 deg at tt, 1.8 V).
@@ -215,31 +219,37 @@ the schematic.
      - While HOLD is high the EA sinks the 16 uA GATE pull-up, so VOUT sits
        2 to 4% low until HOLD lets go, and then rises over about 1 ms.
      - risk
-     - Open. Gating the pull-up off once SS passes two or three NMOS
-       thresholds made the dip worse (6.5% at ss_cold, 11.5% at tt).
-     - ``startup_time`` includes the step (5.8 to 6.9 ms). No row holds the
-       level before HOLD lets go.
+     - Gating the pull-up off once SS passes two or three NMOS thresholds made
+       the dip worse (6.5% at ss_cold, 11.5% at tt). The start-up leaf
+       replaced HOLD and the pull-up: a start-up amplifier closes the loop
+       from 0 V while REFSS ramps (design note "Start-up rebuilt from 0 V").
+     - Rows ``startup_dip``, ``startup_rise_max`` and ``startup_final``.
    * - 26
      - The soft start does not restart after a supply dip; a dip to 1.5 V
        for 200 us drew about 80 mA on recovery with 2.5 to 3.6% overshoot.
      - risk
-     - Open. No bench dips the supply.
-     - Not covered.
+     - The input lockout discharges REFSS below its falling threshold, so
+       the output restarts under the soft start. The restart dip is open
+       (finding 59).
+     - Rows ``brownout_dip``, ``brownout_inrush``, ``brownout_overshoot``,
+       ``brownout_restart``, ``brownout_rise`` and ``brownout_line``.
    * - 27
      - VOUT stays at 0 V until REFSS reaches the EA's input range, then
        rises to about 70% of nominal in about 80 us before following the
        ramp.
      - risk
-     - Inherent to NMOS input pairs in both amplifiers. The inrush stays
-       within 21 mA.
-     - Bench ``powerup`` prints ``rise_ms`` (0.80 to 0.91 ms, 10% to 90%)
-       next to row ``startup_soft_start`` on REFSS (1.14 to 2.49 ms).
+     - The start-up amplifier's PMOS pair works from 0 V, so VOUT follows
+       REFSS from 0 V.
+     - Row ``startup_rise_max`` (largest rise in any 20 us, at most 5%:
+       2.4% at ss_cold) next to row ``startup_soft_start`` on REFSS.
    * - 28
      - HOLD follows VIN while the end of the soft start does not, so at low
        input HOLD can let go while REFSS still ramps.
      - risk
-     - Open. At ss_cold and 2.5 V the margin is about 0.4 ms.
-     - Powerup at 2.05 to 2.3 V was not run.
+     - At ss_cold and 2.5 V the margin was about 0.4 ms. The start-up state
+       now clears on REFSS passing REF, never on VIN, and no input change
+       inside 2.5 to 3.6 V sets it again.
+     - Rows ``line_step_start_state`` and ``line_step_deviation``.
    * - 29
      - The fully-on native switches MSW and MFB1 give NaN thermal noise at tt
        in ``.noise``, so their share is not checked.
@@ -430,10 +440,14 @@ the schematic.
        the state never clears. At tt the same load lags the ramp and the
        hand-over dips 4.3%.
      - serious
-     - Open. A stronger stage (XRG 4 or 6.6 kOhm) starts it but raises the
-       ff_hot start-up dip to about 5%.
+     - XRG 5.35 kOhm, a 200 nA tail and a 40 um load mirror, so the drive
+       reaches 20 mA at ss_cold and the pair has no offset at 0 V inputs
+       (design notes "Regulation stall at ss_cold" and "Pair offset with both
+       inputs at 0 V"). The start-up takes 3.60 ms at tt, 4.67 ms at ss_cold
+       and 2.96 ms at ff_hot (``signoff sim`` of ``powerup``, schematic start-up
+       leaves, extracted core).
      - Row ``startup_constant_load`` (``powerup`` with ``constant_load = 1``,
-       2.5 V, every corner), listed in ``signoff/pending``.
+       2.5 V, every corner).
    * - 53
      - A short released during the soft start restarts as a step: 13.3% of
        nominal within 20 us on the 1.8 V range and 19.9% on the 1.2 V range,
@@ -441,7 +455,8 @@ the schematic.
      - serious
      - Open. LIMIT never asserts there, because the start-up amplifier
        saturates below the limit, and the clamp leaves REFSS one threshold
-       above X.
+       above X. The figures are from the 10.7 kOhm XRG; the case has not been
+       run again with the 5.35 kOhm XRG.
      - Rows ``short_overshoot`` and ``short_recovery`` judge the release
        against nominal. Listed in ``signoff/pending`` as
        ``review_short_release_step``.
@@ -450,7 +465,8 @@ the schematic.
        within 20 us, and the state's clear overshoots by 3.29% at tt, 3.3 V,
        on the 1.8 V range.
      - serious
-     - Open. The state clears when REFSS passes REF, whatever X does.
+     - Open. The state clears when REFSS passes REF, whatever X does. The
+       figures are from the 10.7 kOhm XRG; the case has not been run again.
      - No row yet. Listed in ``signoff/pending`` as
        ``review_soft_start_load_release``.
    * - 55
@@ -463,16 +479,40 @@ the schematic.
      - Row ``shutdown_current``, listed in ``signoff/pending``.
    * - 56
      - The start-up state toggles 4 to 6 times within 4 us when it clears.
-     - minor
-     - Open. The end-of-ramp comparator has no hysteresis. No effect on VOUT
-       was seen.
-     - Listed in ``signoff/pending`` as ``review_state_chatter``.
+     - serious
+     - At ss_cold it did move VOUT: the start-up pair's gate charge pulled
+       REFSS 13 mV below REF at the clear, the state set again, and the
+       power-up dip read 1.12%. Once the state clears, XMC1H joins the
+       REFSS side of the comparator, so it sets again only about 30 mV below
+       REF; the state then stays clear and the case reads 0.60% (hand-edited
+       deck of the same netlist; design note "Soft-start end without
+       hysteresis").
+     - Row ``startup_dip`` (every corner, both ranges, 10 us, 100 us and
+       10 ms ramps to 2.5 V and 3.6 V).
    * - 57
      - The lockout bench read a rising threshold of 0.089 V at ss_cold,
        because RUN over VIN reads about 0.5 while the logic has no supply.
      - minor
      - The bench reads RUN only once VIN is above 1.4 V.
      - Rows ``uvlo_rise`` and ``uvlo_hysteresis``.
+   * - 58
+     - The locked regulation row at ss_cold, 20 mA, 1.8 V range read -94.5%:
+       the start-up amplifier could not pass the pull-up beside its diode
+       with VOUT held near 0.1 V by the load.
+     - serious
+     - XRG 5.35 kOhm (design note "Regulation stall at ss_cold").
+     - Rows ``regulation_*`` at every corner, and ``startup_constant_load``.
+   * - 59
+     - A restart under the soft start after a brownout to 1.5 V, or after a
+       50 us EN pulse during the soft start, dips 2.33% and 1.80% at tt,
+       1.8 V range (``signoff sim`` of ``brownout`` and ``enable``).
+     - serious
+     - Open after three designs (design note "Restart after a brownout or an
+       EN pulse"): the pass stays off for the 0.2 ms start delay while REFSS
+       restarts from 0 V, and the start-up amplifier then crosses its dead
+       zone with the error already grown.
+     - Rows ``brownout_dip`` and ``enable_restart_dip``, listed in
+       ``signoff/pending``.
 
 The reviewer of 52 to 57 also ran cases that held, at tt unless named: EN
 low for 50 us across a RANGE step from 0 to 1.8 V in regulation (a full

@@ -50,7 +50,7 @@ the estimated wire loads of the nets between blocks.
 | cowlrail_aux | VIN VSS INP INN OUT IBIAS | telescopic cascode OTA with an NMOS input pair and a low-voltage cascode PMOS mirror, 41 uA tail |
 | cowlrail_fbnet | VOUT X FBO N RANGEB VSS | resistive divider (R1 100 kOhm, R2 200 kOhm) with speed-up capacitor C_B 149 pF and a native range switch across R1, and the boost network R3 4.4 MOhm with C3 and C4 as 22 and 88 MIM units; 192 units of 30 um x 30 um in all |
 | cowlrail_bias | VIN VSS RANGE OFF IBEA IBAUX IBSK RANGEB IBST IBRG | weak-inversion beta multiplier (constant gm) with self-cascode PMOS mirrors and a start-up branch, switched off by OFF; ratioed RANGE inverter with a 0.2 uA pull-down |
-| cowlrail_start | VIN VSS REF EN RANGEB X N FBO FB IBAUX VOUT GATE LIMIT IBST IBRG REFSS HOLD FBEA OFF | EN input with a weak pull-down; input lockout (13 MOhm poly divider with switched hysteresis, REF-biased comparator, headroom detector); start-up state kept as REFSS below REF; soft-start ramp from a native follower on REF; PI start-up amplifier (PMOS pair, integrator with zero) driving GATE through a 1:250 diode mirror; feedback switch; range-edge blanking of the droop pull-down; 225 kOhm bleed on VOUT |
+| cowlrail_start | VIN VSS REF EN RANGEB X N FBO FB IBAUX VOUT GATE LIMIT IBST IBRG REFSS HOLD FBEA OFF | EN input with a weak pull-down; input lockout (13 MOhm poly divider with switched hysteresis, REF-biased comparator, headroom detector); start-up state kept as REFSS below REF, read by a comparator with hysteresis once the state clears; soft-start ramp from a native follower on REF; PI start-up amplifier (PMOS pair, integrator with zero) driving GATE through a 1:250 diode mirror; feedback switch; range-edge blanking of the droop pull-down; 225 kOhm bleed on VOUT |
 | cowlrail_ilim | VIN VSS GATE VOUT LIMIT | replica current limit: one finger of the pass device into a sense resistor, an NMOS threshold with a dead-zone mirror that pulls GATE up, and a LIMIT flag; VOUT is not connected |
 | cowlrail_sink | VIN VSS VOUT X REF DIS IB | comparator-gated NMOS sink (X against REF, about 20 mV offset) and an enable discharge device on VOUT |
 
@@ -85,7 +85,9 @@ cowlrail_sink pulls VOUT to 0 V. Once both let go, a delay of about 0.2 ms lets
 the error amplifier's bias settle while GATE is parked at the pass device's
 threshold, and then REFSS ramps from 0 V at about 0.35 V/ms.
 
-The start-up state is REFSS below REF. While it is set, the start-up amplifier
+The start-up state is REFSS below REF. A comparator clears it once REFSS is
+about 3 mV above REF, and sets it again only about 30 mV below REF. While it
+is set, the start-up amplifier
 integrates X against REFSS and drives GATE through a diode that mirrors 1:250
 into the pass device, so VOUT follows the ramp from 0 V. The error amplifier
 reads REF on both inputs, the droop pull-down is off (HOLD) and the auxiliary
@@ -115,7 +117,8 @@ on `signoff/cowlrail_ea.toml`, `signoff/cowlrail_aux.toml` and
 in Magic's full rules and in Netgen LVS, and extracts its capacitance. In
 `signoff/cowlrail.toml` those three leaves are replaced by their extracted
 netlists, so every row of the regulator below is judged with the extracted
-core. The pass device and the bias stay schematic.
+core. The pass device, the bias and the start-up, current-limit and sink
+leaves stay schematic.
 
 | Cell | Area | Matching |
 |---|---|---|
@@ -132,87 +135,25 @@ core. The pass device and the bias stay schematic.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-02d5ce8 (`signoff run` on each configuration in `signoff/`), at tt (3.3 V,
+COMMIT (`signoff run` on each configuration in `signoff/`), at tt (3.3 V,
 27 C), ss_cold (ss, 2.5 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 125 C,
-low R and C). Where a row runs several loads, ranges or ramps, a cell gives
-the least and greatest value at that corner. A blank cell is a corner that the
-row does not run, with the reason in `signoff/cowlrail.toml`.
+low R and C). `make tables` wrote the table from that run's figures. Where a
+row runs several loads, ranges, ramps or mismatch samples, a cell gives the
+least and greatest value at that corner. A blank cell is a corner that the
+row does not run, with the reason in its configuration.
 
-The view column says what was simulated. In "extracted core" runs the error
-amplifier, the auxiliary amplifier and the feedback network are the netlists
-that Magic extracted from the drawn leaves (capacitance only), while the pass
-device and the bias are schematic. `signoff` prints these rows as "met on the
-schematic", because two leaves have no layout, and notes that only those two
-are simulated from their SPICE netlists.
+The view column is what `signoff` recorded as simulated. In the regulator's
+rows (configuration `cowlrail`) the error amplifier, the auxiliary amplifier
+and the feedback network are the netlists that Magic extracted from the drawn
+leaves (capacitance only), and the pass device, the bias and the start-up,
+current-limit and sink leaves are schematic; `signoff` reads such a row as
+"met on the schematic" because five leaves have no layout. A status of
+"missed, open" is a row listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | View | Status |
-|---|---|---|---|---|---|---|
-| Output noise, 10 Hz to 100 kHz, 1.8 V, 10 mA (uVrms) | at most 60 (stretch 30) | 17.9 | 15.7 | 20.7 | extracted core | met |
-| Reference noise ratio, 1.8 V, 10 mA | at most 0.4 | 0.227 | | | extracted core | met |
-| Loop phase margin, 0.1 and 20 mA, both ranges (deg) | at least 45 | 57.9 to 66.8 | 52.4 to 71.5 | 62.2 to 65.2 | extracted core | met |
-| Loop phase margin, no load, both ranges (deg) | at least 45 | 54.7 to 54.9 | 55.4 to 56.2 | 52.7 to 53.6 | extracted core | met |
-| Phase valley margin, 0, 0.1 and 20 mA, both ranges (deg) | at least 10 | 11.2 to 59.5 | 11.7 to 54.2 | 14.8 to 65.2 | extracted core | met |
-| Loop phase at 1 mHz (deg) | -30 to 30 | -0.17 to -0.13 | -0.22 to -0.19 | -0.10 to -0.06 | extracted core | met |
-| Dropout, 20 mA, 1.8 V (mV) | at most 300 | | 86.8 | | extracted core | met |
-| Supply rejection at 10 kHz, 2.5 V, 10 mA (dB) | at least 40 | 47.0 | 48.3 | 45.4 | extracted core | met |
-| Supply rejection at 10 Hz, corner supply (dB) | at least 55 | 82.2 | 77.0 | 81.8 | extracted core | met |
-| Supply rejection at 10 Hz, 2.5 V (dB) | at least 55 | 75.2 | 77.0 | 70.8 | extracted core | met |
-| Supply rejection at 1 kHz, corner supply (dB) | at least 55 | 59.8 | 58.6 | 59.7 | extracted core | met |
-| Supply rejection at 1 kHz, 2.5 V (dB) | at least 55 | 59.2 | 58.6 | 58.6 | extracted core | met |
-| Quiescent current, no load, 3.3 V (uA) | at most 120 | 106.9 | | | extracted core | met |
-| Quiescent current, no load, every corner (uA) | at most 160 | 106.9 | 78.4 | 148.8 | extracted core | met |
-| Output error, 0.1 and 20 mA, both ranges (%) | within 2 | -0.009 to 0.022 | -0.012 to 0.023 | -0.012 to 0.032 | extracted core | met |
-| Output error, 16 mismatch samples (%) | within 1 at tt, 2 at the corners | -0.34 to 0.53 | -0.35 to 0.53 | -0.34 to 0.53 | extracted core | met |
-| Phase margin at 20 mA, 8 mismatch samples (deg) | at least 45 | | 51.6 to 55.0 | 62.7 to 65.5 | extracted core | met |
-| Output noise, 8 mismatch samples (uVrms) | at most 60 | | 15.7 to 15.9 | 20.6 to 20.8 | extracted core | met |
-| Supply rejection at 10 Hz, 8 mismatch samples (dB) | at least 55 | | 76.0 to 78.0 | 80.7 to 83.3 | extracted core | met |
-| Quiescent current, 8 mismatch samples (uA) | at most 160 | | 74.6 to 81.3 | 144 to 152 | extracted core | met |
-| Power-up settling to 2%, 10 mA (ms) | at most 10 | 6.9 | 5.9 | 5.8 | extracted core | met |
-| Power-up overshoot (%) | at most 5 | 0 | 0 | 0 | extracted core | met |
-| Power-up final error, RANGE driven and open (%) | within 2 | -0.013 to 0.014 | -0.016 to 0.016 | -0.011 to 0.024 | extracted core | met |
-| Power-up dip, 10 us and 10 ms ramps (%) | at most 1 | 0.29 to 0.80 | 0.40 to 1.17 | 0.07 to 28.4 | extracted core | open |
-| Power-up peak input current (mA) | at most 40 | 17.3 to 20.9 | 19.2 to 20.6 | 14.1 to 19.5 | extracted core | met |
-| REFSS soft start, half to 95% of REF (ms) | at least 1 | 1.73 to 1.76 | 2.47 to 2.49 | 1.14 to 1.29 | extracted core | met |
-| Bias start-up after VIN crosses 2 V (us) | at most 200 | 1.39 | 1.31 | 1.47 | extracted core | met |
-| Load-step droop, 0.1 to 20 mA in 1 us, both ranges (%) | at most 5 | 2.78 to 4.00 | 2.99 to 4.39 | 3.31 to 4.15 | extracted core | met |
-| Load-step overshoot, 20 to 0.1 mA in 1 us, both ranges (%) | at most 5 | 3.28 to 3.89 | 3.18 to 3.88 | 3.55 to 4.15 | extracted core | met |
-| Range step up, overshoot (%) and settling (ms) | at most 5 and 10 | 0.03 to 0.63, 0.048 to 0.065 | | | extracted core | met |
-| Range step down, undershoot (%) and settling (ms) | at most 5 and 80 | 0 to 1.39, 0.30 to 41 | | | extracted core | met |
-| Auxiliary loop phase margin (deg) | at least 45 | 86.7 | 87.0 | 86.3 | extracted aux and fbnet | met |
-| Auxiliary amplifier gain (dB) | at least 60 | 92.9 | 92.2 | 87.5 | extracted aux and fbnet | met |
-| Auxiliary amplifier supply rejection, 10 Hz and 1 kHz (dB) | at least 70 | 94.5, 89.1 | 92.4, 89.2 | 91.0, 84.8 | extracted aux and fbnet | met |
-| EA gain (dB) | at least 60 | 78.9 | 79.5 | 75.8 | extracted EA | met |
-| EA pole (Hz) | at most 50 | 0.37 | 0.28 | 0.67 | extracted EA | met |
-| EA zero (Hz) | 1000 to 5000 | 2296 | 1948 | 2725 | extracted EA | met |
-| EA mid-band gain | 1.2 to 2 | 1.46 | 1.39 | 1.54 | extracted EA | met |
-| EA mid-band output resistance (kOhm) | at most 6 | 5.25 | 5.53 | 5.07 | extracted EA | met |
-| EA input symmetry (%) | within 10 | -2.0 | -2.7 | -1.4 | extracted EA | met |
-| EA white noise (nV/rtHz) | at most 40 | 34.8 | 32.6 | 38.3 | extracted EA | met |
-| EA noise at 10 Hz (nV/rtHz) | at most 700 | 456 | 413 | 513 | extracted EA | met |
-| Feedback boost at 100 kHz, block configuration | 4.9 to 5.1 | | | 4.965 to 4.974 (all corners) | extracted fbnet | met |
-| Range switch noise (uVrms) | at most 1 | 3.1e-5 | 2.8e-5 | 3.4e-5 | extracted fbnet | met |
-| Bias supply sensitivity (%/V) | at most 5 | 2.16 | 2.58 | 1.93 | schematic | met |
-| Bias own current (uA) | at most 6 | 2.36 | 1.76 | 3.29 | schematic | met |
-| RANGEB low and high (V) | at most 0.1, at least 1.9 | 0.003, 2.00 | 0.002, 2.00 | 0.005, 2.00 | schematic | met |
-| Bias final error after ramp (%) | within 2 | -0.001 | 0.000 to 0.003 | -0.003 to 0.000 | schematic | met |
-| Pass device ro (Ohm) and Ron (Ohm) | at least 600, at most 10 | 728, 4.28 | 744, 4.07 | 699, 4.67 | schematic | met |
-| Reference resistor density (nV/rtHz) | 48.8 to 50.8 | 49.8 | | | schematic | met |
-| Model against transistors, integrated noise (%) | at most 20 | 2.99 | 2.94 | 3.07 | model and extracted core | met |
-| Model reference ratio, 1.8 V, 10 mA | at most 0.4 | 0.223 | 0.224 | 0.223 | model | met |
+<!-- results table: generated by scripts/results_table.tcl; rerun it, do not edit -->
+<!-- end of results table -->
 
-The planted faults fail as their `[[fault]]` entries expect: C4 returned to
-FBO in the feedback network fails `ref_ratio`, C3 and C4 exchanged (A_fb
-falls to 1.25) fails the model's `model_ref_ratio`, and the auxiliary pair
-with swapped gates fails LVS. The three leaf configurations end in
-SIGNOFF PASS with zero DRC errors in both decks, an exact LVS match, and their
-one block row. The regulator ends in SIGNOFF OPEN, with `startup_dip` the
-one row open.
-
-The range-step bench runs at tt in CI. `make rangestep-corners` ran it at
-ss_cold and ff_hot on the extracted core of commit 57faed1. The 1.2 V to
-1.8 V step settles within 0.075 ms with at most 0.73% overshoot. The 1.8 V to
-1.2 V step settles within 43.8 ms with no load (ss_cold), 6.8 ms at 0.1 mA and
-0.36 ms at 20 mA, with at most 2.7% undershoot.
+PLANTED
 
 On the 1.2 V range at tt, `make range12-noise-check` gave 12.560 uVrms with
 the range switch and 12.563 uVrms with the switch replaced by 56 Ohm of
@@ -270,16 +211,19 @@ On a fresh machine, two commands do all the set-up and work:
 - `make check` builds the netlists and layouts, runs the project's tests
   (`tclsh tests/run.tcl`) and runs `signoff run` on each configuration in
   `signoff/`. This is what `.ci/run` calls.
+- `make tables RUN=NAME` writes the README's results table and the
+  datasheet's table of characteristics (`doc/characteristics.rst`) from the
+  figures that `make check` left in `build/signoff/`; NAME says which run
+  made them.
 
 Runs that CI leaves out:
 
-- `make rangestep-corners` runs the 100 ms range-step bench at ss_cold and
-  ff_hot.
 - `make range12-noise-check` runs the noise bench on the 1.2 V range twice at
   tt, once as built and once in a copy whose range switch is replaced by a
   res_high_po of its on-resistance, because the kit gives a fully-on 5 V NMOS
   false thermal noise.
-- `make crossings` runs the crossings above and rewrites `doc/crossings.rst`.
+- `make -j 4 crossings` runs the crossings above, two simulations a bench,
+  and rewrites `doc/crossings.rst`.
 - `make plots` redraws the layout pictures in `doc/`.
 - `make model-sweeps` runs the model bench at tt for five load currents and
   five temperatures and rewrites `doc/model_sweeps.rst`.
