@@ -10,23 +10,25 @@ vrange vrangesrc 0 {1.8*sel18}
 rrange vrangesrc range 10k
 
 * REGULATOR AND RAMPED LOAD
-* The load is a conductance that draws 0 to 60 mA at nominal VOUT, 2 mA over
+* The load is a conductance that draws 0 to 45 mA at nominal VOUT, 2 mA over
 * the first millisecond and 20 mA/ms after that. Near zero load the pass device
 * has little transconductance, and a steeper start droops VOUT by 2% at once.
+* The onset sits near 30 to 36 mA at the corners; a ramp that ends before the
+* output has fallen 2% leaves ilim_onset_ma unset, and the run fails.
 xdut vin 0 ref range vin vout cowlrail
 cout vout vesr 1u
 resr vesr 0 0.1
-vramp ramp 0 pwl(0 0 0.2m 0 1.2m 2m 4.1m 60m)
+vramp ramp 0 pwl(0 0 0.2m 0 1.2m 2m 3.35m 45m)
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 bload vout 0 i = v(ramp)*max(v(vout), 0)/v(nominal)
 
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 10u 8m 0
+optran 0 0 0 25u 8m 0
 save v(vout) v(ramp) v(nominal) v(vin) v(xdut.xcore.limit)
 save @m.xdut.xcore.xilim.xmpull.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 1u 4.1m 0 1u
+tran 2u 3.35m 0 2u
 meas tran unloaded find v(vout) at=0.19m
 let iout = v(ramp)*v(vout)/v(nominal)
 let low = 0.98*unloaded

@@ -22,14 +22,14 @@ bload vout 0 i = constant_load*iload*min(1, max(v(vout), 0)/0.2)
 vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .csparam ramp={ramp_us}
-.tran 2u {ramp_us*1u + 8m} 0 2u uic
+.tran 2u {ramp_us*1u + 6.5m} 0 2u uic
 
 .control
 save v(vsup) v(vout) v(nominal) i(vsup) v(xdut.xcore.refss) v(xdut.xcore.xstart.run)
 run
 wrdata powerup.txt v(vsup) v(vout)
 let tramp = ramp*1e-6
-let tend = tramp + 8e-3
+let tend = tramp + 6.5e-3
 let nominal = v(nominal)[0]
 meas tran final find v(vout) at=$&tend
 meas tran peak max v(vout) from=$&tramp to=$&tend

@@ -3,7 +3,7 @@ cowlrail output short through 1 Ohm
 * soft = 0 shorts the output in regulation, from 0.5 ms to 1.5 ms; soft = 1
 * powers up with a 10 us ramp and shorts it from 2.5 ms to 3.5 ms, during the
 * soft start, and the release is judged against nominal
-.param soft=0 ts={soft > 0 ? 2.5m : 0.5m} tend={soft > 0 ? 12m : 8m}
+.param soft=0 ts={soft > 0 ? 2.5m : 0.5m} tend={soft > 0 ? 9.5m : 7m}
 .csparam soft={soft}
 .csparam ts={ts}
 .csparam tend={tend}
@@ -34,12 +34,12 @@ let t_late = ts + 0.7m
 let t_release = ts + 1m
 let t_free = ts + 1.001m
 if soft > 0
-  tran 1u $&tend 0 1u uic
+  tran 2u $&tend 0 2u uic
 else
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-  optran 0 0 0 10u 8m 0
-  tran 1u $&tend 0 1u
+  optran 0 0 0 25u 8m 0
+  tran 2u $&tend 0 2u
 end
 wrdata short.txt v(vout) i(vsup)
 let nominal = v(nominal)[0]

@@ -17,6 +17,9 @@ xpass vin out vout cowlrail_pass
 * sees the amplifier open at its regulating operating point.
 rload vout 0 {1.8/iload}
 cload vout 0 1u
+* the start-up leaf's output bleed, the same resistor as XRBL there
+vbleed vout bleed 0
+xrbl bleed 0 0 sky130_fd_pr__res_high_po_0p35 L=225
 rtop vout fb 100k
 rbot fb 0 200k
 lservo fb inp 1e9
@@ -31,8 +34,8 @@ op
 let out_v = v(out)
 echo "ea_out_v = $&out_v"
 
-* The bleed from VOUT sits in the bias block and loads the output
-let bleed_ua = 1e6*i(vsink)
+* The bleed from VOUT, the start-up leaf's 225 kOhm resistor, loads the output
+let bleed_ua = 1e6*i(vbleed)
 echo "bleed_ua = $&bleed_ua"
 
 ac dec 20 1m 100Meg
