@@ -127,11 +127,9 @@ proc main {values_path run output configs} {
                 set typ {}
                 set worst_margin Inf
                 set status met
-                set netlists {}
                 foreach entry [dict get $values $name] {
                     lassign $entry corner value netlist
                     lappend all $value
-                    dict set netlists $netlist 1
                     set m [margin $row $value]
                     if {$m < 0} {
                         set status missed
@@ -144,7 +142,6 @@ proc main {values_path run output configs} {
                 set least [tcl::mathfunc::min {*}$all]
                 set greatest [tcl::mathfunc::max {*}$all]
                 set typ_text [expr {$typ eq "" ? "" : [number $typ]}]
-                set status "$status ([join [dict keys $netlists] {, }])"
                 set cells [list [number $least] $typ_text [number $greatest] $unit [limit_text $row] $status]
             }
             lappend lines "   * - $name: $about"

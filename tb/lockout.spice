@@ -19,7 +19,7 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 
 .control
 save v(vin) v(vout) v(nominal) v(xdut.xcore.xstart.run)
-tran 5u 10m 0 5u uic
+tran 10u 10m 0 10u uic
 let nominal = v(nominal)[0]
 * RUN is read against VIN only above 1.4 V, where its logic has a supply
 let run_level = v(xdut.xcore.xstart.run)/max(v(vin), 0.1)
