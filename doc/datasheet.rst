@@ -120,13 +120,20 @@ the run's figures; its first lines name the run.
 
 .. include:: characteristics.rst
 
-OPENROWS
+Rows listed as missed are open and stand in ``signoff/pending`` with their
+best figures and the designs tried: the restart after a deep supply dip or a
+short EN pulse during the soft start (``brownout_dip``,
+``enable_restart_dip``), the shutdown current at ff_hot
+(``shutdown_current``), and the overshoot after a short during the soft
+start at ss_cold (``short_overshoot``).
 
 Typical curves
 --------------
 
 The plots are made by ``make datasheet`` from fresh ``signoff sim`` runs on the
-extracted core, and each names the commit and bench that made it.
+extracted core, and each names the commit and bench that made it. They were
+drawn at commit 7074cc8 and not drawn again since the start-up and
+protection leaves were added.
 
 .. image:: plot_noise_density.png
 
@@ -150,7 +157,11 @@ Load step from 0.1 mA to 20 mA and back with 1 us edges, both ranges, tt.
 
 .. image:: plot_powerup.png
 
-Power-up with a 100 us input ramp, 10 mA, both ranges, tt.
+Power-up with a 100 us input ramp, 10 mA, both ranges, tt. This plot was
+drawn at commit 7074cc8, before the start-up leaf replaced HOLD, and has
+not been drawn again: it shows the old power-up, with VOUT 2 to 4% low
+until HOLD falls. The power-up rows in the table above are from the
+rebuilt start-up.
 
 Noise model
 -----------
@@ -303,8 +314,10 @@ Every item below is listed in ``signoff/pending`` with its best figure.
 - Outside the locked corners, the EA's white noise reaches 44.1 nV/rtHz at
   125 C (limit 40) and the 1 kHz supply rejection falls to 53.6 dB at ff,
   125 C with high R and C, 2.5 V (limit 55). See ``doc/crossings.rst``.
-- A short released during the soft start, and a load release during the
-  soft start, move VOUT in steps of 13 to 20% of nominal within 20 us.
+- A short during the soft start at ss_cold overshoots by 15% on release
+  (row ``short_overshoot``), and a short or load release during the soft
+  start moved VOUT in steps of 13 to 20% of nominal within 20 us in an
+  earlier design, not run again.
 - The leakage of the soft-start nodes at 125 C is not modelled, and there is
   no reference select yet.
 - The kit gives the conducting native switches NaN channel noise, so no noise

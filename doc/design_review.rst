@@ -455,11 +455,13 @@ the schematic.
      - serious
      - Open. LIMIT never asserts there, because the start-up amplifier
        saturates below the limit, and the clamp leaves REFSS one threshold
-       above X. The figures are from the 10.7 kOhm XRG; the case has not been
-       run again with the 5.35 kOhm XRG.
-     - Rows ``short_overshoot`` and ``short_recovery`` judge the release
-       against nominal. Listed in ``signoff/pending`` as
-       ``review_short_release_step``.
+       above X. The figures are from the 10.7 kOhm XRG; the step has not been
+       run again with the 5.35 kOhm XRG. At ss_cold, 2.5 V the same windup
+       now overshoots nominal by 15.0% on the 1.8 V range (design note
+       "Short release at ff_hot with the hysteresis").
+     - Rows ``short_overshoot`` (listed in ``signoff/pending``) and
+       ``short_recovery`` judge the release against nominal. The step is
+       listed in ``signoff/pending`` as ``review_short_release_step``.
    * - 54
      - A 20 mA to 0 load release during the soft start lifts VOUT 19.4%
        within 20 us, and the state's clear overshoots by 3.29% at tt, 3.3 V,

@@ -24,7 +24,7 @@ bload vout 0 i=iload*tanh(max(v(vout), 0)/0.1)
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 tran 10u 17.2m
 let headroom = v(vin) - v(vout)
 meas tran vout_start find v(vout) at=0.2m

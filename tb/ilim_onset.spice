@@ -25,7 +25,7 @@ bload vout 0 i = v(ramp)*max(v(vout), 0)/v(nominal)
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 save v(vout) v(ramp) v(nominal) v(vin) v(xdut.xcore.limit)
 save @m.xdut.xcore.xilim.xmpull.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 2u 3.35m 0 2u

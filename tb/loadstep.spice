@@ -26,7 +26,7 @@ bload vout 0 i = (base + (20e-3 - base)*v(step))*max(v(vout), 0)/(1.2*(1 + 0.5*s
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 save v(vout)
 tran 1u $&tend 0 1u
 wrdata loadstep.txt v(vout)

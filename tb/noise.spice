@@ -21,7 +21,7 @@ bload vout 0 i=iload*tanh(max(v(vout), 0)/0.1)
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 op
 let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "ibias_ua = $&ibias_ua"

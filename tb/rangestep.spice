@@ -20,7 +20,7 @@ rload vout 0 {1.8/max(iload, 1e-9)}
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 save v(vout) i(vsup)
 tran 2u 15m 0 2u
 meas tran up_final find v(vout) at=7.9m

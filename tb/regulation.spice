@@ -22,7 +22,7 @@ vnominal nominal 0 {1.2*(1 + 0.5*sel18)}
 .control
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-optran 0 0 0 25u 6m 0
+optran 0 0 0 25u 8m 0
 op
 let vout_err_pct = 100*(v(vout) - v(nominal))/v(nominal)
 let ibias_ua = 1e6*@m.xdut.xcore.xbias.xm5b.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -38,7 +38,7 @@ if soft > 0
 else
 * The start-up leaf leaves op without a unique path to regulation: a short
 * transient from the supply settles the operating point first
-  optran 0 0 0 25u 6m 0
+  optran 0 0 0 25u 8m 0
   tran 2u $&tend 0 2u
 end
 wrdata short.txt v(vout) i(vsup)
