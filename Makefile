@@ -173,9 +173,11 @@ model-sweeps: netlists layout model
 	done
 	tclsh scripts/model_sweeps.tcl build/model-sweeps doc/model_sweeps.rst
 
-# CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel
+# CROSSINGS, outside CI: one bench at a time per crossing, benches in parallel,
+# without mismatch samples
 # (make -j 4 crossings runs four benches of two simulations each on 8 cores)
 CROSSING_JOBS = 2
+CROSSING_RUN ?= make crossings at commit $(shell git rev-parse --short HEAD)
 CROSSINGS = ss_hot_low_supply ff_hot_low_supply ff_cold_high_supply ss_cold_low_passives ff_hot_high_passives
 CROSSING_BENCHES = ea aux bias_dc pass fbnet_noise auxloop noise loop psrr regulation powerup \
 	holdstep linestep brownout lockout enable short ilim_onset
@@ -184,12 +186,12 @@ CROSSING_AT_powerup = --at iload=0.01 --at sel18=0,1 --at ramp_us=10,10000
 CROSSING_AT_short = --at iload=0.01 --at sel18=0,1 --at soft=0,1
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.done)
-	tclsh scripts/crossings_report.tcl build/crossings doc/crossings.rst
+	tclsh scripts/crossings_report.tcl build/crossings doc/crossings.rst "$(CROSSING_RUN)"
 
 build/crossings/%.done: netlists
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	    signoff sim crossings/cowlrail_crossings.toml $* --corner $$corner -j $(CROSSING_JOBS) $(CROSSING_AT_$*) \
+	    signoff sim crossings/cowlrail_crossings.toml $* --corner $$corner --samples 0 -j $(CROSSING_JOBS) $(CROSSING_AT_$*) \
 	        > build/crossings/$$corner.$*.log 2>&1; \
 	    echo "$* $$corner: exit $$?"; \
 	done

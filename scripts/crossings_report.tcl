@@ -1,5 +1,6 @@
 # Writes the crossings record from the logs of make crossings:
-#   tclsh scripts/crossings_report.tcl LOG_FOLDER OUTPUT.rst
+#   tclsh scripts/crossings_report.tcl LOG_FOLDER OUTPUT.rst [RUN]
+# RUN, when given, says which commit and run made the logs.
 # Each log is CROSSING.BENCH.log, the output of one signoff sim run.
 
 proc read_log {path} {
@@ -23,7 +24,7 @@ proc parse_log {bench corner text} {
     list $runs $rows
 }
 
-proc main {folder output} {
+proc main {folder output {run ""}} {
     set logs [lsort [glob -nocomplain -directory $folder *.log]]
     if {![llength $logs]} {
         error "no logs in $folder"
@@ -52,6 +53,9 @@ proc main {folder output} {
             "\`\`crossings/cowlrail_crossings.toml\`\`. Every figure and every row verdict" \
             "of those runs is listed, failures included. A bench that printed no figure" \
             "is listed with the last line of its log." ""
+    if {$run ne ""} {
+        lappend lines "The logs come from $run." ""
+    }
     foreach bench $benches {
         lappend lines $bench [string repeat - [string length $bench]] ""
         foreach corner $crossings {
@@ -81,8 +85,8 @@ proc main {folder output} {
     close $channel
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: crossings_report.tcl LOG_FOLDER OUTPUT.rst"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: crossings_report.tcl LOG_FOLDER OUTPUT.rst \[RUN\]"
     exit 1
 }
 if {[catch {main {*}$argv} message]} {
