@@ -19,7 +19,7 @@ Figures
 -------
 
 Unless a row says otherwise, every figure comes from one run: ``.ci/run`` on a
-clean clone of commit COMMIT, which runs ``signoff run`` on each
+clean clone of commit e725093, which runs ``signoff run`` on each
 configuration in ``signoff/``. The corners are:
 
 .. list-table::
@@ -187,8 +187,8 @@ the pass device's gm and ro, and the output capacitor with its ESR.
      - Auxiliary amplifier share (%)
    * - tt
      - 17.37
-     - 17.90
-     - 2.99
+     - 17.91
+     - 3.03
      - 0.223
      - 60.9
    * - ss_cold
@@ -199,8 +199,8 @@ the pass device's gm and ro, and the output capacitor with its ESR.
      - 62.7
    * - ff_hot
      - 20.08
-     - 20.72
-     - 3.07
+     - 20.73
+     - 3.12
      - 0.223
      - 58.9
 
