@@ -7,6 +7,8 @@ This record is written by ``scripts/crossings_report.tcl`` from the logs of
 of those runs is listed, failures included. A bench that printed no figure
 is listed with the last line of its log.
 
+The logs come from make crossings, schematic: the block benches, noise, supply rejection, holdstep and linestep at commit 86f1237, the loop at four crossings and regulation at two (their other crossings were stopped); brownout, enable, short, lockout and ilim_onset at commit b963d91 (the design of e725093); powerup was stopped at every crossing and is not listed.
+
 aux
 ---
 
@@ -38,240 +40,449 @@ aux
 auxloop
 -------
 
-* ff_cold_high_supply: ibias_ua=1.6122, pm_deg=86.669, ugf_hz=3.2576e+05, dc_phase_deg=-4.1714, dc_gain_db=91.677, crossings=1, valley_margin_deg=86.669, valley_hz=3.2576e+05
-* ff_cold_high_supply, row aux_phase_margin, met on the schematic: 86.6692 deg (at least 45) at ff_cold_high_supply
+* ff_cold_high_supply: ibias_ua=1.6122, pm_deg=86.669, ugf_hz=3.265e+05, dc_phase_deg=-4.1695, dc_gain_db=91.679, crossings=1, valley_margin_deg=86.669, valley_hz=3.265e+05
+* ff_cold_high_supply, row aux_phase_margin, met on the schematic: 86.6693 deg (at least 45) at ff_cold_high_supply
 
-* ff_hot_high_passives: ibias_ua=2.1635, pm_deg=87.063, ugf_hz=2.4064e+05, dc_phase_deg=-1.9891, dc_gain_db=80.921, crossings=1, valley_margin_deg=19.857, valley_hz=3548.1
-* ff_hot_high_passives, row aux_phase_margin, met on the schematic: 87.0633 deg (at least 45) at ff_hot_high_passives
+* ff_hot_high_passives: ibias_ua=2.1633, pm_deg=87.063, ugf_hz=2.4113e+05, dc_phase_deg=-1.9884, dc_gain_db=80.923, crossings=1, valley_margin_deg=19.292, valley_hz=3548.1
+* ff_hot_high_passives, row aux_phase_margin, met on the schematic: 87.0627 deg (at least 45) at ff_hot_high_passives
 
-* ff_hot_low_supply: ibias_ua=2.4283, pm_deg=86.733, ugf_hz=2.9509e+05, dc_phase_deg=-1.3223, dc_gain_db=79.24, crossings=1, valley_margin_deg=86.733, valley_hz=2.9509e+05
-* ff_hot_low_supply, row aux_phase_margin, met on the schematic: 86.7325 deg (at least 45) at ff_hot_low_supply
+* ff_hot_low_supply: ibias_ua=2.4282, pm_deg=86.731, ugf_hz=2.9574e+05, dc_phase_deg=-1.3217, dc_gain_db=79.241, crossings=1, valley_margin_deg=86.731, valley_hz=2.9574e+05
+* ff_hot_low_supply, row aux_phase_margin, met on the schematic: 86.731 deg (at least 45) at ff_hot_low_supply
 
-* ss_cold_low_passives: ibias_ua=1.8906, pm_deg=86.241, ugf_hz=4.108e+05, dc_phase_deg=-2.587, dc_gain_db=89.635, crossings=1, valley_margin_deg=86.241, valley_hz=4.108e+05
-* ss_cold_low_passives, row aux_phase_margin, met on the schematic: 86.2406 deg (at least 45) at ss_cold_low_passives
+* ss_cold_low_passives: ibias_ua=1.8906, pm_deg=86.239, ugf_hz=4.1186e+05, dc_phase_deg=-2.5852, dc_gain_db=89.637, crossings=1, valley_margin_deg=86.239, valley_hz=4.1186e+05
+* ss_cold_low_passives, row aux_phase_margin, met on the schematic: 86.2391 deg (at least 45) at ss_cold_low_passives
 
-* ss_hot_low_supply: ibias_ua=2.4827, pm_deg=86.723, ugf_hz=2.9744e+05, dc_phase_deg=-1.508, dc_gain_db=80.594, crossings=1, valley_margin_deg=14.421, valley_hz=4466.8
-* ss_hot_low_supply, row aux_phase_margin, met on the schematic: 86.7226 deg (at least 45) at ss_hot_low_supply
+* ss_hot_low_supply: ibias_ua=2.4826, pm_deg=86.721, ugf_hz=2.9812e+05, dc_phase_deg=-1.5071, dc_gain_db=80.595, crossings=1, valley_margin_deg=13.497, valley_hz=4217
+* ss_hot_low_supply, row aux_phase_margin, met on the schematic: 86.7207 deg (at least 45) at ss_hot_low_supply
 
 bias_dc
 -------
 
-* ff_cold_high_supply: isink_ua=7.9277, iself_ua=1.9824, ibea_sweep=1.6053e-06, ibea_sens_pct_per_v=2.3058, ibaux_sens_pct_per_v=2.3058, ibea_end_pct_per_v=1.5977, ibea_match_pct=-0.00024918, rangeb_low_v=0.0014997, rangeb_high_v=2, rangeb_open_v=2
-* ff_cold_high_supply, row bias_supply_sensitivity_ea, met on the schematic: 2.30584 %/V (at most 5) at ff_cold_high_supply
-* ff_cold_high_supply, row bias_supply_sensitivity_aux, met on the schematic: 2.30584 %/V (at most 5) at ff_cold_high_supply
+* ff_cold_high_supply: ibsk_ua=0.080363, ibst_ua=0.080363, iself_ua=1.9824, ibea_sweep=1.6053e-06, ibea_sens_pct_per_v=2.3057, ibaux_sens_pct_per_v=2.3057, ibea_end_pct_per_v=1.5977, ibea_match_pct=-6.2294e-05, rangeb_low_v=0.0014997, rangeb_high_v=2, rangeb_open_v=2
+* ff_cold_high_supply, row bias_supply_sensitivity_ea, met on the schematic: 2.3057 %/V (at most 5) at ff_cold_high_supply
+* ff_cold_high_supply, row bias_supply_sensitivity_aux, met on the schematic: 2.3057 %/V (at most 5) at ff_cold_high_supply
 * ff_cold_high_supply, row rangeb_low, met on the schematic: 0.00149971 V (at most 0.1) at ff_cold_high_supply
 * ff_cold_high_supply, row rangeb_high, met on the schematic: 1.99999 V (at least 1.9) at ff_cold_high_supply
-* ff_cold_high_supply, row bias_own_current, met on the schematic: 1.98244 uA (at most 6) at ff_cold_high_supply
+* ff_cold_high_supply, row bias_own_current, met on the schematic: 1.98243 uA (at most 6) at ff_cold_high_supply
 
-* ff_hot_high_passives: isink_ua=6.3807, iself_ua=2.5119, ibea_sweep=2.1565e-06, ibea_sens_pct_per_v=1.7769, ibaux_sens_pct_per_v=1.7769, ibea_end_pct_per_v=1.1621, ibea_match_pct=0.00023186, rangeb_low_v=0.0036002, rangeb_high_v=1.9942, rangeb_open_v=2
-* ff_hot_high_passives, row bias_supply_sensitivity_ea, met on the schematic: 1.77685 %/V (at most 5) at ff_hot_high_passives
-* ff_hot_high_passives, row bias_supply_sensitivity_aux, met on the schematic: 1.77685 %/V (at most 5) at ff_hot_high_passives
-* ff_hot_high_passives, row rangeb_low, met on the schematic: 0.00360017 V (at most 0.1) at ff_hot_high_passives
-* ff_hot_high_passives, row rangeb_high, met on the schematic: 1.99423 V (at least 1.9) at ff_hot_high_passives
-* ff_hot_high_passives, row bias_own_current, met on the schematic: 2.51194 uA (at most 6) at ff_hot_high_passives
+* ff_hot_high_passives: ibsk_ua=0.1116, ibst_ua=0.1116, iself_ua=2.5117, ibea_sweep=2.1563e-06, ibea_sens_pct_per_v=1.7802, ibaux_sens_pct_per_v=1.7802, ibea_end_pct_per_v=1.1623, ibea_match_pct=0.00013913, rangeb_low_v=0.0035999, rangeb_high_v=1.9942, rangeb_open_v=1.9999
+* ff_hot_high_passives, row bias_supply_sensitivity_ea, met on the schematic: 1.78022 %/V (at most 5) at ff_hot_high_passives
+* ff_hot_high_passives, row bias_supply_sensitivity_aux, met on the schematic: 1.78022 %/V (at most 5) at ff_hot_high_passives
+* ff_hot_high_passives, row rangeb_low, met on the schematic: 0.00359988 V (at most 0.1) at ff_hot_high_passives
+* ff_hot_high_passives, row rangeb_high, met on the schematic: 1.99421 V (at least 1.9) at ff_hot_high_passives
+* ff_hot_high_passives, row bias_own_current, met on the schematic: 2.51174 uA (at most 6) at ff_hot_high_passives
 
-* ff_hot_low_supply: isink_ua=7.2604, iself_ua=2.8327, ibea_sweep=2.4475e-06, ibea_sens_pct_per_v=1.8303, ibaux_sens_pct_per_v=1.8303, ibea_end_pct_per_v=1.15, ibea_match_pct=-0.00016343, rangeb_low_v=0.0040898, rangeb_high_v=1.9946, rangeb_open_v=2
-* ff_hot_low_supply, row bias_supply_sensitivity_ea, met on the schematic: 1.8303 %/V (at most 5) at ff_hot_low_supply
-* ff_hot_low_supply, row bias_supply_sensitivity_aux, met on the schematic: 1.8303 %/V (at most 5) at ff_hot_low_supply
-* ff_hot_low_supply, row rangeb_low, met on the schematic: 0.0040898 V (at most 0.1) at ff_hot_low_supply
-* ff_hot_low_supply, row rangeb_high, met on the schematic: 1.99461 V (at least 1.9) at ff_hot_low_supply
-* ff_hot_low_supply, row bias_own_current, met on the schematic: 2.83267 uA (at most 6) at ff_hot_low_supply
+* ff_hot_low_supply: ibsk_ua=0.12653, ibst_ua=0.12653, iself_ua=2.8325, ibea_sweep=2.4474e-06, ibea_sens_pct_per_v=1.8303, ibaux_sens_pct_per_v=1.8303, ibea_end_pct_per_v=1.1501, ibea_match_pct=0.00016344, rangeb_low_v=0.0040895, rangeb_high_v=1.9946, rangeb_open_v=1.9999
+* ff_hot_low_supply, row bias_supply_sensitivity_ea, met on the schematic: 1.83034 %/V (at most 5) at ff_hot_low_supply
+* ff_hot_low_supply, row bias_supply_sensitivity_aux, met on the schematic: 1.83034 %/V (at most 5) at ff_hot_low_supply
+* ff_hot_low_supply, row rangeb_low, met on the schematic: 0.00408952 V (at most 0.1) at ff_hot_low_supply
+* ff_hot_low_supply, row rangeb_high, met on the schematic: 1.99458 V (at least 1.9) at ff_hot_low_supply
+* ff_hot_low_supply, row bias_own_current, met on the schematic: 2.83247 uA (at most 6) at ff_hot_low_supply
 
-* ss_cold_low_passives: isink_ua=9.9381, iself_ua=2.2811, ibea_sweep=1.9115e-06, ibea_sens_pct_per_v=2.7092, ibaux_sens_pct_per_v=2.7092, ibea_end_pct_per_v=1.5889, ibea_match_pct=0.00015694, rangeb_low_v=0.0021282, rangeb_high_v=2, rangeb_open_v=2
+* ss_cold_low_passives: ibsk_ua=0.088351, ibst_ua=0.088351, iself_ua=2.2811, ibea_sweep=1.9115e-06, ibea_sens_pct_per_v=2.7092, ibaux_sens_pct_per_v=2.7092, ibea_end_pct_per_v=1.5889, ibea_match_pct=0.00026157, rangeb_low_v=0.0021282, rangeb_high_v=2, rangeb_open_v=2
 * ss_cold_low_passives, row bias_supply_sensitivity_ea, met on the schematic: 2.70923 %/V (at most 5) at ss_cold_low_passives
 * ss_cold_low_passives, row bias_supply_sensitivity_aux, met on the schematic: 2.70923 %/V (at most 5) at ss_cold_low_passives
-* ss_cold_low_passives, row rangeb_low, met on the schematic: 0.00212816 V (at most 0.1) at ss_cold_low_passives
+* ss_cold_low_passives, row rangeb_low, met on the schematic: 0.00212815 V (at most 0.1) at ss_cold_low_passives
 * ss_cold_low_passives, row rangeb_high, met on the schematic: 2 V (at least 1.9) at ss_cold_low_passives
-* ss_cold_low_passives, row bias_own_current, met on the schematic: 2.28113 uA (at most 6) at ss_cold_low_passives
+* ss_cold_low_passives, row bias_own_current, met on the schematic: 2.28111 uA (at most 6) at ss_cold_low_passives
 
-* ss_hot_low_supply: isink_ua=7.7645, iself_ua=2.8712, ibea_sweep=2.5022e-06, ibea_sens_pct_per_v=2.189, ibaux_sens_pct_per_v=2.189, ibea_end_pct_per_v=1.1888, ibea_match_pct=7.993e-05, rangeb_low_v=0.0048967, rangeb_high_v=1.998, rangeb_open_v=2
-* ss_hot_low_supply, row bias_supply_sensitivity_ea, met on the schematic: 2.189 %/V (at most 5) at ss_hot_low_supply
-* ss_hot_low_supply, row bias_supply_sensitivity_aux, met on the schematic: 2.189 %/V (at most 5) at ss_hot_low_supply
-* ss_hot_low_supply, row rangeb_low, met on the schematic: 0.00489671 V (at most 0.1) at ss_hot_low_supply
-* ss_hot_low_supply, row rangeb_high, met on the schematic: 1.99804 V (at least 1.9) at ss_hot_low_supply
-* ss_hot_low_supply, row bias_own_current, met on the schematic: 2.87115 uA (at most 6) at ss_hot_low_supply
+* ss_hot_low_supply: ibsk_ua=0.12304, ibst_ua=0.12304, iself_ua=2.871, ibea_sweep=2.5021e-06, ibea_sens_pct_per_v=2.1891, ibaux_sens_pct_per_v=2.1891, ibea_end_pct_per_v=1.1889, ibea_match_pct=3.9966e-05, rangeb_low_v=0.0048965, rangeb_high_v=1.998, rangeb_open_v=2
+* ss_hot_low_supply, row bias_supply_sensitivity_ea, met on the schematic: 2.18906 %/V (at most 5) at ss_hot_low_supply
+* ss_hot_low_supply, row bias_supply_sensitivity_aux, met on the schematic: 2.18906 %/V (at most 5) at ss_hot_low_supply
+* ss_hot_low_supply, row rangeb_low, met on the schematic: 0.00489654 V (at most 0.1) at ss_hot_low_supply
+* ss_hot_low_supply, row rangeb_high, met on the schematic: 1.99803 V (at least 1.9) at ss_hot_low_supply
+* ss_hot_low_supply, row bias_own_current, met on the schematic: 2.87105 uA (at most 6) at ss_hot_low_supply
+
+brownout
+--------
+
+* ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=0: before=1.2001, dev_max=1.1973, restart_peak=1.2055, iin_min=-0.01164, line_dev_pct=99.774, restart_ms=3.6937, brown_over_pct=0.45708, iin_peak_ma=11.64, vout_dip_pct=0.48092, rise_max_pct=4.1144
+* ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=1: before=1.7999, dev_max=1.7871, restart_peak=1.8109, iin_min=-0.011206, line_dev_pct=99.282, restart_ms=3.6893, brown_over_pct=0.60806, iin_peak_ma=11.206, vout_dip_pct=2.9347, rise_max_pct=4.9328
+* ff_cold_high_supply dip_v=2.2 iload=0.01 sel18=0: before=1.2001, dev_max=0.002703, restart_peak=1.2028, iin_min=-0.010134, line_dev_pct=0.22525, restart_ms=0, brown_over_pct=0.23175, iin_peak_ma=10.134, vout_dip_pct=0.25266, rise_max_pct=0.002138
+* ff_cold_high_supply dip_v=2.2 iload=0.01 sel18=1: before=1.7999, dev_max=0.0039058, restart_peak=1.8033, iin_min=-0.010172, line_dev_pct=0.21699, restart_ms=0, brown_over_pct=0.18556, iin_peak_ma=10.172, vout_dip_pct=0.21593, rise_max_pct=0.0015948
+* ff_cold_high_supply, row brownout_dip, missed on the schematic: 2.93468 % (at most 1) at ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.48092 to 2.9347, 1 outside
+* ff_cold_high_supply, row brownout_inrush, met on the schematic: 11.6399 mA (at most 40) at ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=0; 2 values from 11.206 to 11.64
+* ff_cold_high_supply, row brownout_overshoot, met on the schematic: 0.608056 % (at most 5) at ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.45708 to 0.60806
+* ff_cold_high_supply, row brownout_restart, met on the schematic: 3.69366 ms (at most 5) at ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=0; 2 values from 3.6893 to 3.6937
+* ff_cold_high_supply, row brownout_rise, met on the schematic: 4.93276 % (at most 5) at ff_cold_high_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 4.1144 to 4.9328
+* ff_cold_high_supply, row brownout_line, met on the schematic: 0.225249 % (at most 1) at ff_cold_high_supply dip_v=2.2 iload=0.01 sel18=0; 2 values from 0.21699 to 0.22525
+
+* ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=0: before=1.2003, dev_max=1.1874, restart_peak=1.2047, iin_min=-0.011755, line_dev_pct=98.946, restart_ms=4.6153, brown_over_pct=0.39492, iin_peak_ma=11.755, vout_dip_pct=0.4703, rise_max_pct=1.0353
+* ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=1: before=1.8, dev_max=1.7736, restart_peak=1.8101, iin_min=-0.011441, line_dev_pct=98.532, restart_ms=4.6033, brown_over_pct=0.56261, iin_peak_ma=11.441, vout_dip_pct=0.56484, rise_max_pct=1.5002
+* ff_hot_high_passives dip_v=2.2 iload=0.01 sel18=0: before=1.2003, dev_max=0.003044, restart_peak=1.2033, iin_min=-0.01014, line_dev_pct=0.25367, restart_ms=0, brown_over_pct=0.27908, iin_peak_ma=10.14, vout_dip_pct=0.27759, rise_max_pct=0.00088693
+* ff_hot_high_passives dip_v=2.2 iload=0.01 sel18=1: before=1.8, dev_max=0.0043143, restart_peak=1.8037, iin_min=-0.010216, line_dev_pct=0.23968, restart_ms=0, brown_over_pct=0.20806, iin_peak_ma=10.216, vout_dip_pct=0.2285, rise_max_pct=0.00038909
+* ff_hot_high_passives, row brownout_dip, met on the schematic: 0.564842 % (at most 1) at ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.4703 to 0.56484
+* ff_hot_high_passives, row brownout_inrush, met on the schematic: 11.7554 mA (at most 40) at ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=0; 2 values from 11.441 to 11.755
+* ff_hot_high_passives, row brownout_overshoot, met on the schematic: 0.562611 % (at most 5) at ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.39492 to 0.56261
+* ff_hot_high_passives, row brownout_restart, met on the schematic: 4.61529 ms (at most 5) at ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=0; 2 values from 4.6033 to 4.6153
+* ff_hot_high_passives, row brownout_rise, met on the schematic: 1.50015 % (at most 5) at ff_hot_high_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 1.0353 to 1.5002
+* ff_hot_high_passives, row brownout_line, met on the schematic: 0.253669 % (at most 1) at ff_hot_high_passives dip_v=2.2 iload=0.01 sel18=0; 2 values from 0.23968 to 0.25367
+
+* ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=0: before=1.2002, dev_max=1.1832, restart_peak=1.2052, iin_min=-0.01149, line_dev_pct=98.6, restart_ms=3.7412, brown_over_pct=0.43467, iin_peak_ma=11.49, vout_dip_pct=0.46505, rise_max_pct=1.3788
+* ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=1: before=1.7997, dev_max=1.766, restart_peak=1.8104, iin_min=-0.011439, line_dev_pct=98.109, restart_ms=3.7307, brown_over_pct=0.576, iin_peak_ma=11.439, vout_dip_pct=0.58977, rise_max_pct=2.1133
+* ff_hot_low_supply dip_v=2.2 iload=0.01 sel18=0: before=1.2002, dev_max=0.0030811, restart_peak=1.2033, iin_min=-0.010153, line_dev_pct=0.25676, restart_ms=0, brown_over_pct=0.27242, iin_peak_ma=10.153, vout_dip_pct=0.28175, rise_max_pct=0.0017301
+* ff_hot_low_supply dip_v=2.2 iload=0.01 sel18=1: before=1.7997, dev_max=0.0043283, restart_peak=1.8037, iin_min=-0.010247, line_dev_pct=0.24046, restart_ms=0, brown_over_pct=0.20283, iin_peak_ma=10.247, vout_dip_pct=0.23203, rise_max_pct=0.001053
+* ff_hot_low_supply, row brownout_dip, met on the schematic: 0.589774 % (at most 1) at ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.46505 to 0.58977
+* ff_hot_low_supply, row brownout_inrush, met on the schematic: 11.4897 mA (at most 40) at ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=0; 2 values from 11.439 to 11.49
+* ff_hot_low_supply, row brownout_overshoot, met on the schematic: 0.576 % (at most 5) at ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.43467 to 0.576
+* ff_hot_low_supply, row brownout_restart, met on the schematic: 3.7412 ms (at most 5) at ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=0; 2 values from 3.7307 to 3.7412
+* ff_hot_low_supply, row brownout_rise, met on the schematic: 2.11333 % (at most 5) at ff_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 1.3788 to 2.1133
+* ff_hot_low_supply, row brownout_line, met on the schematic: 0.256762 % (at most 1) at ff_hot_low_supply dip_v=2.2 iload=0.01 sel18=0; 2 values from 0.24046 to 0.25676
+
+* ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=0: before=1.2002, dev_max=1.1957, restart_peak=1.2058, iin_min=-0.011112, line_dev_pct=99.645, restart_ms=3.0506, brown_over_pct=0.48392, iin_peak_ma=11.112, vout_dip_pct=1.0577, rise_max_pct=5.8899
+* ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=1: before=1.7999, dev_max=1.7788, restart_peak=1.8116, iin_min=-0.011852, line_dev_pct=98.823, restart_ms=3.0482, brown_over_pct=0.64711, iin_peak_ma=11.852, vout_dip_pct=3.9133, rise_max_pct=6.7544
+* ss_cold_low_passives dip_v=2.2 iload=0.01 sel18=0: before=1.2002, dev_max=0.0027496, restart_peak=1.2028, iin_min=-0.010131, line_dev_pct=0.22914, restart_ms=0, brown_over_pct=0.23233, iin_peak_ma=10.131, vout_dip_pct=0.25195, rise_max_pct=0.0037202
+* ss_cold_low_passives dip_v=2.2 iload=0.01 sel18=1: before=1.7999, dev_max=0.0040363, restart_peak=1.8033, iin_min=-0.010185, line_dev_pct=0.22424, restart_ms=0, brown_over_pct=0.18283, iin_peak_ma=10.185, vout_dip_pct=0.21768, rise_max_pct=0.0029866
+* ss_cold_low_passives, row brownout_dip, missed on the schematic: 3.91335 % (at most 1) at ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 1.0577 to 3.9133, 2 outside
+* ss_cold_low_passives, row brownout_inrush, met on the schematic: 11.852 mA (at most 40) at ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 11.112 to 11.852
+* ss_cold_low_passives, row brownout_overshoot, met on the schematic: 0.647111 % (at most 5) at ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.48392 to 0.64711
+* ss_cold_low_passives, row brownout_restart, met on the schematic: 3.05062 ms (at most 5) at ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=0; 2 values from 3.0482 to 3.0506
+* ss_cold_low_passives, row brownout_rise, missed on the schematic: 6.75443 % (at most 5) at ss_cold_low_passives dip_v=1.5 iload=0.01 sel18=1; 2 values from 5.8899 to 6.7544, 2 outside
+* ss_cold_low_passives, row brownout_line, met on the schematic: 0.229136 % (at most 1) at ss_cold_low_passives dip_v=2.2 iload=0.01 sel18=0; 2 values from 0.22424 to 0.22914
+
+* ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=0: before=1.2003, dev_max=1.1887, restart_peak=1.2065, iin_min=-0.011967, line_dev_pct=99.055, restart_ms=3.671, brown_over_pct=0.5385, iin_peak_ma=11.967, vout_dip_pct=0.54921, rise_max_pct=1.8641
+* ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=1: before=1.7998, dev_max=1.7756, restart_peak=1.8118, iin_min=-0.012031, line_dev_pct=98.643, restart_ms=3.6645, brown_over_pct=0.65622, iin_peak_ma=12.031, vout_dip_pct=0.87824, rise_max_pct=2.7513
+* ss_hot_low_supply dip_v=2.2 iload=0.01 sel18=0: before=1.2003, dev_max=0.0030582, restart_peak=1.2034, iin_min=-0.010156, line_dev_pct=0.25485, restart_ms=0, brown_over_pct=0.28133, iin_peak_ma=10.156, vout_dip_pct=0.28136, rise_max_pct=0.0019661
+* ss_hot_low_supply dip_v=2.2 iload=0.01 sel18=1: before=1.7998, dev_max=0.0043634, restart_peak=1.8038, iin_min=-0.010263, line_dev_pct=0.24241, restart_ms=0, brown_over_pct=0.20872, iin_peak_ma=10.263, vout_dip_pct=0.2335, rise_max_pct=0.0012496
+* ss_hot_low_supply, row brownout_dip, met on the schematic: 0.878243 % (at most 1) at ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.54921 to 0.87824
+* ss_hot_low_supply, row brownout_inrush, met on the schematic: 12.0309 mA (at most 40) at ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 11.967 to 12.031
+* ss_hot_low_supply, row brownout_overshoot, met on the schematic: 0.656222 % (at most 5) at ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 0.5385 to 0.65622
+* ss_hot_low_supply, row brownout_restart, met on the schematic: 3.671 ms (at most 5) at ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=0; 2 values from 3.6645 to 3.671
+* ss_hot_low_supply, row brownout_rise, met on the schematic: 2.75134 % (at most 5) at ss_hot_low_supply dip_v=1.5 iload=0.01 sel18=1; 2 values from 1.8641 to 2.7513
+* ss_hot_low_supply, row brownout_line, met on the schematic: 0.254847 % (at most 1) at ss_hot_low_supply dip_v=2.2 iload=0.01 sel18=0; 2 values from 0.24241 to 0.25485
 
 ea
 --
 
-* ff_cold_high_supply: supply_ua=36.878, ibias_ua=1.6118, ibias_pin_v=0.98765, out_v=2.3224, vout_v=1.7999, offset_mv=-0.076527, dc_gain_db=79.914, pole_hz=0.33087, mid_gain=1.4637, zero_hz=2278, gain_inp_10k=1.5034, gain_inn_10k=1.5361, gain_match_pct=-2.1785, rout_mid_kohm=5.0933, noise_10hz_nv=407.43, noise_white_nv=30.275
+* ff_cold_high_supply: supply_ua=36.878, ibias_ua=1.6118, ibias_pin_v=0.98765, out_v=2.3224, vout_v=1.7999, offset_mv=-0.076527, dc_gain_db=79.914, pole_hz=0.33087, mid_gain=1.4637, zero_hz=2278, gain_inp_10k=1.5034, gain_inn_10k=1.5361, gain_match_pct=-2.1785, rout_mid_kohm=5.0933, noise_10hz_nv=407.43, noise_white_nv=30.28
 * ff_cold_high_supply, row ea_dc_gain, met on the schematic: 79.91448 dB (at least 60) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_pole, met on the schematic: 0.3308706 Hz (at most 50) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_zero, met on the schematic: 2277.992 Hz (at least 1000, at most 5000) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_mid_gain, met on the schematic: 1.463678 (at least 1.2, at most 2) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_rout_mid, met on the schematic: 5.09326 kOhm (at most 6) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_input_symmetry, met on the schematic: -2.17845 % (at least -10, at most 10) at ff_cold_high_supply
-* ff_cold_high_supply, row ea_noise_white, met on the schematic: 30.2749 nV/rtHz (at most 40) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_pole, met on the schematic: 0.3308698 Hz (at most 50) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_zero, met on the schematic: 2277.991 Hz (at least 1000, at most 5000) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_mid_gain, met on the schematic: 1.463675 (at least 1.2, at most 2) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_rout_mid, met on the schematic: 5.09327 kOhm (at most 6) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_input_symmetry, met on the schematic: -2.17847 % (at least -10, at most 10) at ff_cold_high_supply
+* ff_cold_high_supply, row ea_noise_white, met on the schematic: 30.2799 nV/rtHz (at most 40) at ff_cold_high_supply
 * ff_cold_high_supply, row ea_noise_flicker, met on the schematic: 407.43 nV/rtHz (at most 700) at ff_cold_high_supply
 
-* ff_hot_high_passives: supply_ua=49.675, ibias_ua=2.1629, ibias_pin_v=0.86247, out_v=2.5585, vout_v=1.7999, offset_mv=-0.048402, dc_gain_db=76.818, pole_hz=0.30881, mid_gain=1.3276, zero_hz=1638, gain_inp_10k=1.3486, gain_inn_10k=1.3636, gain_match_pct=-1.11, rout_mid_kohm=5.7114, noise_10hz_nv=538.14, noise_white_nv=44.116
-* ff_hot_high_passives, row ea_dc_gain, met on the schematic: 76.81781 dB (at least 60) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_pole, met on the schematic: 0.3088089 Hz (at most 50) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_zero, met on the schematic: 1637.975 Hz (at least 1000, at most 5000) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_mid_gain, met on the schematic: 1.327582 (at least 1.2, at most 2) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_rout_mid, met on the schematic: 5.71141 kOhm (at most 6) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_input_symmetry, met on the schematic: -1.11004 % (at least -10, at most 10) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_noise_white, missed on the schematic: 44.116 nV/rtHz (at most 40) at ff_hot_high_passives
-* ff_hot_high_passives, row ea_noise_flicker, met on the schematic: 538.136 nV/rtHz (at most 700) at ff_hot_high_passives
+* ff_hot_high_passives: supply_ua=49.672, ibias_ua=2.1628, ibias_pin_v=0.86245, out_v=2.5585, vout_v=1.7999, offset_mv=-0.048368, dc_gain_db=76.818, pole_hz=0.30879, mid_gain=1.3275, zero_hz=1638, gain_inp_10k=1.3486, gain_inn_10k=1.3635, gain_match_pct=-1.1101, rout_mid_kohm=5.7116, noise_10hz_nv=538.14, noise_white_nv=44.123
+* ff_hot_high_passives, row ea_dc_gain, met on the schematic: 76.81807 dB (at least 60) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_pole, met on the schematic: 0.3087897 Hz (at most 50) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_zero, met on the schematic: 1637.974 Hz (at least 1000, at most 5000) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_mid_gain, met on the schematic: 1.327539 (at least 1.2, at most 2) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_rout_mid, met on the schematic: 5.71157 kOhm (at most 6) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_input_symmetry, met on the schematic: -1.11007 % (at least -10, at most 10) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_noise_white, missed on the schematic: 44.123 nV/rtHz (at most 40) at ff_hot_high_passives
+* ff_hot_high_passives, row ea_noise_flicker, met on the schematic: 538.142 nV/rtHz (at most 700) at ff_hot_high_passives
 
-* ff_hot_low_supply: supply_ua=55.569, ibias_ua=2.4277, ibias_pin_v=0.86757, out_v=1.4456, vout_v=1.7997, offset_mv=-0.17331, dc_gain_db=76.491, pole_hz=0.43028, mid_gain=1.405, zero_hz=2082.5, gain_inp_10k=1.4378, gain_inn_10k=1.4556, gain_match_pct=-1.2408, rout_mid_kohm=5.4366, noise_10hz_nv=523.08, noise_white_nv=41.525
-* ff_hot_low_supply, row ea_dc_gain, met on the schematic: 76.49121 dB (at least 60) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_pole, met on the schematic: 0.4302825 Hz (at most 50) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_zero, met on the schematic: 2082.48 Hz (at least 1000, at most 5000) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_mid_gain, met on the schematic: 1.40498 (at least 1.2, at most 2) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_rout_mid, met on the schematic: 5.43657 kOhm (at most 6) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_input_symmetry, met on the schematic: -1.2408 % (at least -10, at most 10) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_noise_white, missed on the schematic: 41.5247 nV/rtHz (at most 40) at ff_hot_low_supply
-* ff_hot_low_supply, row ea_noise_flicker, met on the schematic: 523.081 nV/rtHz (at most 700) at ff_hot_low_supply
+* ff_hot_low_supply: supply_ua=55.566, ibias_ua=2.4276, ibias_pin_v=0.86755, out_v=1.4456, vout_v=1.7997, offset_mv=-0.17329, dc_gain_db=76.491, pole_hz=0.43026, mid_gain=1.4049, zero_hz=2082.5, gain_inp_10k=1.4377, gain_inn_10k=1.4556, gain_match_pct=-1.2408, rout_mid_kohm=5.4367, noise_10hz_nv=523.09, noise_white_nv=41.533
+* ff_hot_low_supply, row ea_dc_gain, met on the schematic: 76.49145 dB (at least 60) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_pole, met on the schematic: 0.4302576 Hz (at most 50) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_zero, met on the schematic: 2082.479 Hz (at least 1000, at most 5000) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_mid_gain, met on the schematic: 1.404939 (at least 1.2, at most 2) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_rout_mid, met on the schematic: 5.4367 kOhm (at most 6) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_input_symmetry, met on the schematic: -1.24084 % (at least -10, at most 10) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_noise_white, missed on the schematic: 41.5334 nV/rtHz (at most 40) at ff_hot_low_supply
+* ff_hot_low_supply, row ea_noise_flicker, met on the schematic: 523.086 nV/rtHz (at most 700) at ff_hot_low_supply
 
-* ss_cold_low_passives: supply_ua=42.731, ibias_ua=1.8903, ibias_pin_v=1.0294, out_v=1.1195, vout_v=1.7998, offset_mv=-0.11801, dc_gain_db=79.65, pole_hz=0.52208, mid_gain=1.5838, zero_hz=3245, gain_inp_10k=1.6666, gain_inn_10k=1.7161, gain_match_pct=-2.9726, rout_mid_kohm=4.8155, noise_10hz_nv=392.46, noise_white_nv=28.274
+* ss_cold_low_passives: supply_ua=42.73, ibias_ua=1.8903, ibias_pin_v=1.0294, out_v=1.1195, vout_v=1.7998, offset_mv=-0.11801, dc_gain_db=79.65, pole_hz=0.52207, mid_gain=1.5838, zero_hz=3245, gain_inp_10k=1.6666, gain_inn_10k=1.7161, gain_match_pct=-2.9726, rout_mid_kohm=4.8155, noise_10hz_nv=392.46, noise_white_nv=28.282
 * ss_cold_low_passives, row ea_dc_gain, met on the schematic: 79.64964 dB (at least 60) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_pole, met on the schematic: 0.5220754 Hz (at most 50) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_zero, met on the schematic: 3245.033 Hz (at least 1000, at most 5000) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_mid_gain, met on the schematic: 1.583832 (at least 1.2, at most 2) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_rout_mid, met on the schematic: 4.81547 kOhm (at most 6) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_pole, met on the schematic: 0.5220742 Hz (at most 50) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_zero, met on the schematic: 3245.035 Hz (at least 1000, at most 5000) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_mid_gain, met on the schematic: 1.583829 (at least 1.2, at most 2) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_rout_mid, met on the schematic: 4.81548 kOhm (at most 6) at ss_cold_low_passives
 * ss_cold_low_passives, row ea_input_symmetry, met on the schematic: -2.97259 % (at least -10, at most 10) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_noise_white, met on the schematic: 28.2737 nV/rtHz (at most 40) at ss_cold_low_passives
-* ss_cold_low_passives, row ea_noise_flicker, met on the schematic: 392.463 nV/rtHz (at most 700) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_noise_white, met on the schematic: 28.2819 nV/rtHz (at most 40) at ss_cold_low_passives
+* ss_cold_low_passives, row ea_noise_flicker, met on the schematic: 392.464 nV/rtHz (at most 700) at ss_cold_low_passives
 
-* ss_hot_low_supply: supply_ua=56.631, ibias_ua=2.4823, ibias_pin_v=0.90399, out_v=1.351, vout_v=1.7998, offset_mv=-0.12105, dc_gain_db=76.645, pole_hz=0.46299, mid_gain=1.4349, zero_hz=2230.8, gain_inp_10k=1.4728, gain_inn_10k=1.4973, gain_match_pct=-1.6587, rout_mid_kohm=5.4885, noise_10hz_nv=518.69, noise_white_nv=41.246
-* ss_hot_low_supply, row ea_dc_gain, met on the schematic: 76.64496 dB (at least 60) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_pole, met on the schematic: 0.4629929 Hz (at most 50) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_zero, met on the schematic: 2230.767 Hz (at least 1000, at most 5000) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_mid_gain, met on the schematic: 1.434864 (at least 1.2, at most 2) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_rout_mid, met on the schematic: 5.48849 kOhm (at most 6) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_input_symmetry, met on the schematic: -1.6587 % (at least -10, at most 10) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_noise_white, missed on the schematic: 41.2462 nV/rtHz (at most 40) at ss_hot_low_supply
-* ss_hot_low_supply, row ea_noise_flicker, met on the schematic: 518.694 nV/rtHz (at most 700) at ss_hot_low_supply
+* ss_hot_low_supply: supply_ua=56.629, ibias_ua=2.4822, ibias_pin_v=0.90398, out_v=1.351, vout_v=1.7998, offset_mv=-0.12105, dc_gain_db=76.645, pole_hz=0.46298, mid_gain=1.4348, zero_hz=2230.8, gain_inp_10k=1.4728, gain_inn_10k=1.4972, gain_match_pct=-1.6587, rout_mid_kohm=5.4886, noise_10hz_nv=518.7, noise_white_nv=41.256
+* ss_hot_low_supply, row ea_dc_gain, met on the schematic: 76.64506 dB (at least 60) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_pole, met on the schematic: 0.4629809 Hz (at most 50) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_zero, met on the schematic: 2230.765 Hz (at least 1000, at most 5000) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_mid_gain, met on the schematic: 1.434844 (at least 1.2, at most 2) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_rout_mid, met on the schematic: 5.48856 kOhm (at most 6) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_input_symmetry, met on the schematic: -1.65872 % (at least -10, at most 10) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_noise_white, missed on the schematic: 41.2556 nV/rtHz (at most 40) at ss_hot_low_supply
+* ss_hot_low_supply, row ea_noise_flicker, met on the schematic: 518.697 nV/rtHz (at most 700) at ss_hot_low_supply
+
+enable
+------
+
+* ff_cold_high_supply iload=0.01 sel18=0: iin_avg=-1.2156e-09, t_on=0.0087148, iin_on=-0.011006, iin_re=-0.011018, t_re=0.022765, ishdn_ua=0.0012156, en_on_ms=3.7148, en_inrush_ma=11.006, en_dip_pct=0.45184, discharge_ms=0.27964, restart_inrush_ma=11.018, restart_on_ms=3.7051, restart_dip_pct=0.45678
+* ff_cold_high_supply iload=0.01 sel18=1: iin_avg=-1.2179e-09, t_on=0.0087095, iin_on=-0.011054, iin_re=-0.011001, t_re=0.02276, ishdn_ua=0.0012179, en_on_ms=3.7095, en_inrush_ma=11.054, en_dip_pct=0.60733, discharge_ms=0.35417, restart_inrush_ma=11.001, restart_on_ms=3.7003, restart_dip_pct=2.2464
+* ff_cold_high_supply, row shutdown_current, met on the schematic: 0.00121788 uA (at most 1) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 0.0012156 to 0.0012179
+* ff_cold_high_supply, row enable_on_time, met on the schematic: 3.71479 ms (at most 5) at ff_cold_high_supply iload=0.01 sel18=0; 2 values from 3.7095 to 3.7148
+* ff_cold_high_supply, row enable_dip, met on the schematic: 0.607335 % (at most 1) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 0.45184 to 0.60733
+* ff_cold_high_supply, row enable_inrush, met on the schematic: 11.0537 mA (at most 40) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 11.006 to 11.054
+* ff_cold_high_supply, row discharge_time, met on the schematic: 0.354174 ms (at most 5) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 0.27964 to 0.35417
+* ff_cold_high_supply, row enable_restart_dip, missed on the schematic: 2.24635 % (at most 1) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 0.45678 to 2.2464, 1 outside
+* ff_cold_high_supply, row enable_restart_inrush, met on the schematic: 11.0176 mA (at most 40) at ff_cold_high_supply iload=0.01 sel18=0; 2 values from 11.001 to 11.018
+
+* ff_hot_high_passives iload=0.01 sel18=0: iin_avg=-3.5973e-06, t_on=0.00963, iin_on=-0.011339, iin_re=-0.011325, t_re=0.023683, ishdn_ua=3.5973, en_on_ms=4.63, en_inrush_ma=11.339, en_dip_pct=0.44954, discharge_ms=0.51995, restart_inrush_ma=11.325, restart_on_ms=4.6232, restart_dip_pct=0.43562
+* ff_hot_high_passives iload=0.01 sel18=1: iin_avg=-3.5973e-06, t_on=0.0096199, iin_on=-0.012886, iin_re=-0.011212, t_re=0.02367, ishdn_ua=3.5973, en_on_ms=4.6199, en_inrush_ma=12.886, en_dip_pct=0.5459, discharge_ms=0.63803, restart_inrush_ma=11.212, restart_on_ms=4.6095, restart_dip_pct=0.53203
+* ff_hot_high_passives, row shutdown_current, missed on the schematic: 3.59732 uA (at most 1) at ff_hot_high_passives iload=0.01 sel18=0; 2 values from 3.5973 to 3.5973, 2 outside
+* ff_hot_high_passives, row enable_on_time, met on the schematic: 4.63001 ms (at most 5) at ff_hot_high_passives iload=0.01 sel18=0; 2 values from 4.6199 to 4.63
+* ff_hot_high_passives, row enable_dip, met on the schematic: 0.545896 % (at most 1) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 0.44954 to 0.5459
+* ff_hot_high_passives, row enable_inrush, met on the schematic: 12.8861 mA (at most 40) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 11.339 to 12.886
+* ff_hot_high_passives, row discharge_time, met on the schematic: 0.63803 ms (at most 5) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 0.51995 to 0.63803
+* ff_hot_high_passives, row enable_restart_dip, met on the schematic: 0.532028 % (at most 1) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 0.43562 to 0.53203
+* ff_hot_high_passives, row enable_restart_inrush, met on the schematic: 11.3254 mA (at most 40) at ff_hot_high_passives iload=0.01 sel18=0; 2 values from 11.212 to 11.325
+
+* ff_hot_low_supply iload=0.01 sel18=0: iin_avg=-1.9779e-06, t_on=0.0087542, iin_on=-0.011483, iin_re=-0.012012, t_re=0.022805, ishdn_ua=1.9779, en_on_ms=3.7542, en_inrush_ma=11.483, en_dip_pct=0.48612, discharge_ms=0.78942, restart_inrush_ma=12.012, restart_on_ms=3.7451, restart_dip_pct=0.90667
+* ff_hot_low_supply iload=0.01 sel18=1: iin_avg=-1.9782e-06, t_on=0.0087496, iin_on=-0.011155, iin_re=-0.01117, t_re=0.022796, ishdn_ua=1.9782, en_on_ms=3.7496, en_inrush_ma=11.155, en_dip_pct=0.57026, discharge_ms=1.0155, restart_inrush_ma=11.17, restart_on_ms=3.7361, restart_dip_pct=3.3838
+* ff_hot_low_supply, row shutdown_current, missed on the schematic: 1.9782 uA (at most 1) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 1.9779 to 1.9782, 2 outside
+* ff_hot_low_supply, row enable_on_time, met on the schematic: 3.7542 ms (at most 5) at ff_hot_low_supply iload=0.01 sel18=0; 2 values from 3.7496 to 3.7542
+* ff_hot_low_supply, row enable_dip, met on the schematic: 0.570259 % (at most 1) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 0.48612 to 0.57026
+* ff_hot_low_supply, row enable_inrush, met on the schematic: 11.4829 mA (at most 40) at ff_hot_low_supply iload=0.01 sel18=0; 2 values from 11.155 to 11.483
+* ff_hot_low_supply, row discharge_time, met on the schematic: 1.01554 ms (at most 5) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 0.78942 to 1.0155
+* ff_hot_low_supply, row enable_restart_dip, missed on the schematic: 3.38384 % (at most 1) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 0.90667 to 3.3838, 1 outside
+* ff_hot_low_supply, row enable_restart_inrush, met on the schematic: 12.0124 mA (at most 40) at ff_hot_low_supply iload=0.01 sel18=0; 2 values from 11.17 to 12.012
+
+* ss_cold_low_passives iload=0.01 sel18=0: iin_avg=-4.7314e-10, t_on=0.0080618, iin_on=-0.010789, iin_re=-0.010868, t_re=0.022112, ishdn_ua=0.00047314, en_on_ms=3.0618, en_inrush_ma=10.789, en_dip_pct=0.57109, discharge_ms=0.46645, restart_inrush_ma=10.868, restart_on_ms=3.0519, restart_dip_pct=1.62
+* ss_cold_low_passives iload=0.01 sel18=1: iin_avg=-4.734e-10, t_on=0.0080586, iin_on=-0.010862, iin_re=-0.010855, t_re=0.02211, ishdn_ua=0.0004734, en_on_ms=3.0586, en_inrush_ma=10.862, en_dip_pct=1.1182, discharge_ms=0.62393, restart_inrush_ma=10.855, restart_on_ms=3.0504, restart_dip_pct=4.7775
+* ss_cold_low_passives, row shutdown_current, met on the schematic: 0.000473396 uA (at most 1) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 0.00047314 to 0.0004734
+* ss_cold_low_passives, row enable_on_time, met on the schematic: 3.06183 ms (at most 5) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from 3.0586 to 3.0618
+* ss_cold_low_passives, row enable_dip, missed on the schematic: 1.11825 % (at most 1) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 0.57109 to 1.1182, 1 outside
+* ss_cold_low_passives, row enable_inrush, met on the schematic: 10.8622 mA (at most 40) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 10.789 to 10.862
+* ss_cold_low_passives, row discharge_time, met on the schematic: 0.623934 ms (at most 5) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 0.46645 to 0.62393
+* ss_cold_low_passives, row enable_restart_dip, missed on the schematic: 4.77752 % (at most 1) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 1.62 to 4.7775, 2 outside
+* ss_cold_low_passives, row enable_restart_inrush, met on the schematic: 10.8676 mA (at most 40) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from 10.855 to 10.868
+
+* ss_hot_low_supply iload=0.01 sel18=0: iin_avg=-2.1789e-07, t_on=0.0086774, iin_on=-0.011705, iin_re=-0.011554, t_re=0.022728, ishdn_ua=0.21788, en_on_ms=3.6774, en_inrush_ma=11.705, en_dip_pct=0.58963, discharge_ms=0.85165, restart_inrush_ma=11.554, restart_on_ms=3.6675, restart_dip_pct=1.2456
+* ss_hot_low_supply iload=0.01 sel18=1: iin_avg=-2.1791e-07, t_on=0.0086734, iin_on=-0.011429, iin_re=-0.011351, t_re=0.022722, ishdn_ua=0.21791, en_on_ms=3.6734, en_inrush_ma=11.429, en_dip_pct=0.66917, discharge_ms=1.1006, restart_inrush_ma=11.351, restart_on_ms=3.6624, restart_dip_pct=3.8304
+* ss_hot_low_supply, row shutdown_current, met on the schematic: 0.217911 uA (at most 1) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 0.21788 to 0.21791
+* ss_hot_low_supply, row enable_on_time, met on the schematic: 3.6774 ms (at most 5) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from 3.6734 to 3.6774
+* ss_hot_low_supply, row enable_dip, met on the schematic: 0.669171 % (at most 1) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 0.58963 to 0.66917
+* ss_hot_low_supply, row enable_inrush, met on the schematic: 11.7052 mA (at most 40) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from 11.429 to 11.705
+* ss_hot_low_supply, row discharge_time, met on the schematic: 1.10065 ms (at most 5) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 0.85165 to 1.1006
+* ss_hot_low_supply, row enable_restart_dip, missed on the schematic: 3.83035 % (at most 1) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 1.2456 to 3.8304, 2 outside
+* ss_hot_low_supply, row enable_restart_inrush, met on the schematic: 11.5539 mA (at most 40) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from 11.351 to 11.554
 
 fbnet_noise
 -----------
 
-* ff_cold_high_supply: ibias_ua=1.6122, resistors_uvrms=22.399, switch_uvrms=2.2783e-05, total_uvrms=44.809
-* ff_cold_high_supply, row fbnet_switch_noise, met on the schematic: 2.2783e-05 uVrms (at most 1) at ff_cold_high_supply
+* ff_cold_high_supply: ibias_ua=1.6122, resistors_uvrms=22.4, switch_uvrms=2.2786e-05, total_uvrms=44.81
+* ff_cold_high_supply, row fbnet_switch_noise, met on the schematic: 2.2786e-05 uVrms (at most 1) at ff_cold_high_supply
 
-* ff_hot_high_passives: ibias_ua=2.1635, resistors_uvrms=28.05, switch_uvrms=2.791e-05, total_uvrms=59.239
-* ff_hot_high_passives, row fbnet_switch_noise, met on the schematic: 2.791e-05 uVrms (at most 1) at ff_hot_high_passives
+* ff_hot_high_passives: ibias_ua=2.1633, resistors_uvrms=28.051, switch_uvrms=2.7914e-05, total_uvrms=59.242
+* ff_hot_high_passives, row fbnet_switch_noise, met on the schematic: 2.7914e-05 uVrms (at most 1) at ff_hot_high_passives
 
-* ff_hot_low_supply: ibias_ua=2.4283, resistors_uvrms=29.366, switch_uvrms=3.0712e-05, total_uvrms=58.354
-* ff_hot_low_supply, row fbnet_switch_noise, met on the schematic: 3.0712e-05 uVrms (at most 1) at ff_hot_low_supply
+* ff_hot_low_supply: ibias_ua=2.4282, resistors_uvrms=29.367, switch_uvrms=3.0716e-05, total_uvrms=58.356
+* ff_hot_low_supply, row fbnet_switch_noise, met on the schematic: 3.0716e-05 uVrms (at most 1) at ff_hot_low_supply
 
-* ss_cold_low_passives: ibias_ua=1.8906, resistors_uvrms=23.271, switch_uvrms=3.358e-05, total_uvrms=43.442
-* ss_cold_low_passives, row fbnet_switch_noise, met on the schematic: 3.358e-05 uVrms (at most 1) at ss_cold_low_passives
+* ss_cold_low_passives: ibias_ua=1.8906, resistors_uvrms=23.272, switch_uvrms=3.3584e-05, total_uvrms=43.443
+* ss_cold_low_passives, row fbnet_switch_noise, met on the schematic: 3.3584e-05 uVrms (at most 1) at ss_cold_low_passives
 
-* ss_hot_low_supply: ibias_ua=2.4827, resistors_uvrms=29.276, switch_uvrms=4.1806e-05, total_uvrms=57.553
-* ss_hot_low_supply, row fbnet_switch_noise, met on the schematic: 4.1806e-05 uVrms (at most 1) at ss_hot_low_supply
+* ss_hot_low_supply: ibias_ua=2.4826, resistors_uvrms=29.277, switch_uvrms=4.1812e-05, total_uvrms=57.555
+* ss_hot_low_supply, row fbnet_switch_noise, met on the schematic: 4.1812e-05 uVrms (at most 1) at ss_hot_low_supply
+
+holdstep
+--------
+
+* ff_cold_high_supply sel18=0: t_step=0.004151, before=1.1993, droop_low=1.1698, droop_pct=2.4551, step_ms=4.151
+* ff_cold_high_supply sel18=1: t_step=0.0041512, before=1.8106, droop_low=1.7756, droop_pct=1.9443, step_ms=4.1512
+* ff_cold_high_supply, row holdstep_droop, met on the schematic: 2.45508 % (at most 5) at ff_cold_high_supply sel18=0; 2 values from 1.9443 to 2.4551
+
+* ff_hot_high_passives sel18=0: t_step=0.005031, before=1.2096, droop_low=1.1547, droop_pct=4.5724, step_ms=5.031
+* ff_hot_high_passives sel18=1: t_step=0.0050293, before=1.8247, droop_low=1.7546, droop_pct=3.8951, step_ms=5.0293
+* ff_hot_high_passives, row holdstep_droop, met on the schematic: 4.57242 % (at most 5) at ff_hot_high_passives sel18=0; 2 values from 3.8951 to 4.5724
+
+* ff_hot_low_supply sel18=0: t_step=0.0042175, before=1.2002, droop_low=1.1493, droop_pct=4.2415, step_ms=4.2175
+* ff_hot_low_supply sel18=1: t_step=0.004217, before=1.8137, droop_low=1.7386, droop_pct=4.1707, step_ms=4.217
+* ff_hot_low_supply, row holdstep_droop, met on the schematic: 4.2415 % (at most 5) at ff_hot_low_supply sel18=0; 2 values from 4.1707 to 4.2415
+
+* ss_cold_low_passives sel18=0: t_step=0.0035486, before=1.198, droop_low=1.1612, droop_pct=3.0691, step_ms=3.5486
+* ss_cold_low_passives sel18=1: t_step=0.0035487, before=1.8055, droop_low=1.7572, droop_pct=2.6873, step_ms=3.5487
+* ss_cold_low_passives, row holdstep_droop, met on the schematic: 3.06908 % (at most 5) at ss_cold_low_passives sel18=0; 2 values from 2.6873 to 3.0691
+
+* ss_hot_low_supply sel18=0: t_step=0.0041443, before=1.2039, droop_low=1.1488, droop_pct=4.593, step_ms=4.1443
+* ss_hot_low_supply sel18=1: t_step=0.0041435, before=1.8177, droop_low=1.736, droop_pct=4.5409, step_ms=4.1435
+* ss_hot_low_supply, row holdstep_droop, met on the schematic: 4.593 % (at most 5) at ss_hot_low_supply sel18=0; 2 values from 4.5409 to 4.593
+
+ilim_onset
+----------
+
+* ff_cold_high_supply sel18=0 vdd=2.5: unloaded=1.2002, t10=0.0016036, t20=0.0021067, ilim_onset=0.036608, vout_20=1.192, ilim_flag=0.036599, limit_20=4.4253e-09, ipull_flag=7.2619e-06, ipull_20=1.8944e-17, ilim_onset_ma=36.608, ilim_flag_ma=36.599, droop_20_pct=0.67983, limit_20ma_frac=4.4253e-09, ipull_flag_ua=7.2618, ipull_20ma_na=1.8944e-08
+* ff_cold_high_supply sel18=1 vdd=2.5: unloaded=1.7994, t10=0.0016038, t20=0.0021072, ilim_onset=0.034441, vout_20=1.7872, ilim_flag=0.034416, limit_20=4.389e-09, ipull_flag=7.4862e-06, ipull_20=1.9118e-17, ilim_onset_ma=34.441, ilim_flag_ma=34.416, droop_20_pct=0.68127, limit_20ma_frac=4.389e-09, ipull_flag_ua=7.4862, ipull_20ma_na=1.9118e-08
+* ff_cold_high_supply, row ilim_onset, met on the schematic: 34.4408 mA (at least 25) at ff_cold_high_supply sel18=1 vdd=2.5; 2 values from 34.441 to 36.608
+
+* ff_hot_high_passives sel18=0 vdd=2.5: unloaded=1.1974, t10=0.0016086, t20=0.0021155, ilim_onset=0.023246, vout_20=1.1817, ilim_flag=0.022768, limit_20=1.5055e-08, ipull_flag=5.43e-06, ipull_20=1.3027e-08, ilim_onset_ma=23.246, ilim_flag_ma=22.768, droop_20_pct=1.3122, limit_20ma_frac=1.5055e-08, ipull_flag_ua=5.43, ipull_20ma_na=13.027
+* ff_hot_high_passives sel18=1 vdd=2.5: unloaded=1.7998, t10=0.0016095, t20=0.0021171, ilim_onset=0.021502, vout_20=1.7697, ilim_flag=0.021447, limit_20=1.5096e-08, ipull_flag=5.5784e-06, ipull_20=2.2354e-07, ilim_onset_ma=21.502, ilim_flag_ma=21.447, droop_20_pct=1.6747, limit_20ma_frac=1.5096e-08, ipull_flag_ua=5.5784, ipull_20ma_na=223.54
+* ff_hot_high_passives, row ilim_onset, missed on the schematic: 21.5017 mA (at least 25) at ff_hot_high_passives sel18=1 vdd=2.5; 2 values from 21.502 to 23.246, 2 outside
+
+* ff_hot_low_supply sel18=0 vdd=2.5: unloaded=1.1991, t10=0.001606, t20=0.0021108, ilim_onset=0.02689, vout_20=1.1871, ilim_flag=0.02638, limit_20=1.4561e-08, ipull_flag=6.5032e-06, ipull_20=6.3337e-10, ilim_onset_ma=26.89, ilim_flag_ma=26.38, droop_20_pct=1.0016, limit_20ma_frac=1.4561e-08, ipull_flag_ua=6.5032, ipull_20ma_na=0.63337
+* ff_hot_low_supply sel18=1 vdd=2.5: unloaded=1.794, t10=0.0016064, t20=0.0021117, ilim_onset=0.025223, vout_20=1.7792, ilim_flag=0.024753, limit_20=2.7141e-08, ipull_flag=6.4778e-06, ipull_20=1.5721e-09, ilim_onset_ma=25.223, ilim_flag_ma=24.753, droop_20_pct=0.82786, limit_20ma_frac=2.7141e-08, ipull_flag_ua=6.4778, ipull_20ma_na=1.5721
+* ff_hot_low_supply, row ilim_onset, met on the schematic: 25.2229 mA (at least 25) at ff_hot_low_supply sel18=1 vdd=2.5; 2 values from 25.223 to 26.89
+
+* ss_cold_low_passives sel18=0 vdd=2.5: the measure ilim_onset, ilim_flag, ipull_flag found nothing, and other figures rest on it; see build/signoff/cowlrail_crossings.sim.ilim_onset/spec/ilim_onset/ss_cold_low_passives_sel18_0_vdd_2.5/run.log
+* ss_cold_low_passives sel18=1 vdd=2.5: the measure ilim_onset, ilim_flag, ipull_flag found nothing, and other figures rest on it; see build/signoff/cowlrail_crossings.sim.ilim_onset/spec/ilim_onset/ss_cold_low_passives_sel18_1_vdd_2.5/run.log
+* ss_cold_low_passives, row ilim_onset, not measured: 2 of 2 runs gave no value: at ss_cold_low_passives sel18=0 vdd=2.5, the measure ilim_onset, ilim_flag, ipull_flag found nothing, and other figures rest on it; see build/signoff/cowlrail_crossings.sim.ilim_onset/spec/ilim_onset/ss_cold_low_passives_sel18_0_vdd_2.5/run.log
+
+* ss_hot_low_supply sel18=0 vdd=2.5: unloaded=1.1998, t10=0.0016055, t20=0.00211, ilim_onset=0.031133, vout_20=1.1881, ilim_flag=0.030415, limit_20=1.223e-08, ipull_flag=8.2802e-06, ipull_20=4.2223e-11, ilim_onset_ma=31.133, ilim_flag_ma=30.415, droop_20_pct=0.97182, limit_20ma_frac=1.223e-08, ipull_flag_ua=8.2802, ipull_20ma_na=0.042223
+* ss_hot_low_supply sel18=1 vdd=2.5: unloaded=1.794, t10=0.0016059, t20=0.0021109, ilim_onset=0.029201, vout_20=1.7806, ilim_flag=0.028543, limit_20=1.1811e-08, ipull_flag=8.275e-06, ipull_20=5.4695e-11, ilim_onset_ma=29.201, ilim_flag_ma=28.543, droop_20_pct=0.74955, limit_20ma_frac=1.1811e-08, ipull_flag_ua=8.275, ipull_20ma_na=0.054696
+* ss_hot_low_supply, row ilim_onset, met on the schematic: 29.201 mA (at least 25) at ss_hot_low_supply sel18=1 vdd=2.5; 2 values from 29.201 to 31.133
+
+linestep
+--------
+
+* ff_cold_high_supply edge_us=10 iload=0.01 sel18=0: before=1.2002, dev_max=0.0026745, start_state_max=4.9813e-06..4.9813e-06, line_dev_pct=0.22287
+* ff_cold_high_supply edge_us=10 iload=0.01 sel18=1: before=1.7998, dev_max=0.0032219, start_state_max=4.9775e-06..4.9775e-06, line_dev_pct=0.17899
+* ff_cold_high_supply edge_us=100 iload=0.01 sel18=0: before=1.2002, dev_max=0.00088441, start_state_max=6.1566e-07..6.1566e-07, line_dev_pct=0.073701
+* ff_cold_high_supply edge_us=100 iload=0.01 sel18=1: before=1.7998, dev_max=0.00099101, start_state_max=3.2894e-06..3.2895e-06, line_dev_pct=0.055056
+* ff_cold_high_supply, row line_step_deviation, met on the schematic: 0.222875 % (at most 1) at ff_cold_high_supply edge_us=10 iload=0.01 sel18=0; 4 values from 0.055056 to 0.22287
+* ff_cold_high_supply, row line_step_start_state, met on the schematic: 4.981332e-06 (at most 0.1) at ff_cold_high_supply edge_us=10 iload=0.01 sel18=0; 8 values from 6.1566e-07 to 4.9813e-06
+
+* ff_hot_high_passives edge_us=10 iload=0.01 sel18=0: before=1.2005, dev_max=0.0029623, start_state_max=8.8479e-06..8.8479e-06, line_dev_pct=0.24686
+* ff_hot_high_passives edge_us=10 iload=0.01 sel18=1: before=1.7999, dev_max=0.0036379, start_state_max=1.0612e-05..1.0612e-05, line_dev_pct=0.20211
+* ff_hot_high_passives edge_us=100 iload=0.01 sel18=0: before=1.2005, dev_max=0.0010035, start_state_max=1.0225e-06..1.0225e-06, line_dev_pct=0.083627
+* ff_hot_high_passives edge_us=100 iload=0.01 sel18=1: before=1.7999, dev_max=0.0020683, start_state_max=2.2685e-06..2.2685e-06, line_dev_pct=0.1149
+* ff_hot_high_passives, row line_step_deviation, met on the schematic: 0.24686 % (at most 1) at ff_hot_high_passives edge_us=10 iload=0.01 sel18=0; 4 values from 0.083627 to 0.24686
+* ff_hot_high_passives, row line_step_start_state, met on the schematic: 1.06122e-05 (at most 0.1) at ff_hot_high_passives edge_us=10 iload=0.01 sel18=1; 8 values from 1.0225e-06 to 1.0612e-05
+
+* ff_hot_low_supply edge_us=10 iload=0.01 sel18=0: before=1.2004, dev_max=0.0027974, start_state_max=0.00055931..0.00055931, line_dev_pct=0.23312
+* ff_hot_low_supply edge_us=10 iload=0.01 sel18=1: before=1.7996, dev_max=0.0034095, start_state_max=8.8691e-06..8.8692e-06, line_dev_pct=0.18942
+* ff_hot_low_supply edge_us=100 iload=0.01 sel18=0: before=1.2004, dev_max=0.00088118, start_state_max=0.00055931..0.00055931, line_dev_pct=0.073431
+* ff_hot_low_supply edge_us=100 iload=0.01 sel18=1: before=1.7996, dev_max=0.0014859, start_state_max=1.0423e-06..1.0423e-06, line_dev_pct=0.082552
+* ff_hot_low_supply, row line_step_deviation, met on the schematic: 0.233116 % (at most 1) at ff_hot_low_supply edge_us=10 iload=0.01 sel18=0; 4 values from 0.073431 to 0.23312
+* ff_hot_low_supply, row line_step_start_state, met on the schematic: 0.0005593114 (at most 0.1) at ff_hot_low_supply edge_us=10 iload=0.01 sel18=0; 8 values from 1.0423e-06 to 0.00055931
+
+* ss_cold_low_passives edge_us=10 iload=0.01 sel18=0: before=1.2004, dev_max=0.002688, start_state_max=5.7438e-06..5.7439e-06, line_dev_pct=0.224
+* ss_cold_low_passives edge_us=10 iload=0.01 sel18=1: before=1.7998, dev_max=0.0032572, start_state_max=5.788e-06..5.788e-06, line_dev_pct=0.18096
+* ss_cold_low_passives edge_us=100 iload=0.01 sel18=0: before=1.2004, dev_max=0.00099271, start_state_max=6.8826e-07..6.8826e-07, line_dev_pct=0.082726
+* ss_cold_low_passives edge_us=100 iload=0.01 sel18=1: before=1.7998, dev_max=0.00098879, start_state_max=6.8915e-07..6.8915e-07, line_dev_pct=0.054933
+* ss_cold_low_passives, row line_step_deviation, met on the schematic: 0.223997 % (at most 1) at ss_cold_low_passives edge_us=10 iload=0.01 sel18=0; 4 values from 0.054933 to 0.224
+* ss_cold_low_passives, row line_step_start_state, met on the schematic: 5.788034e-06 (at most 0.1) at ss_cold_low_passives edge_us=10 iload=0.01 sel18=1; 8 values from 6.8826e-07 to 5.788e-06
+
+* ss_hot_low_supply edge_us=10 iload=0.01 sel18=0: before=1.2005, dev_max=0.0027912, start_state_max=1.0149e-05..1.0149e-05, line_dev_pct=0.2326
+* ss_hot_low_supply edge_us=10 iload=0.01 sel18=1: before=1.7997, dev_max=0.0033716, start_state_max=0.00010556..0.00010556, line_dev_pct=0.18731
+* ss_hot_low_supply edge_us=100 iload=0.01 sel18=0: before=1.2005, dev_max=0.00093119, start_state_max=1.6113e-06..1.6113e-06, line_dev_pct=0.077599
+* ss_hot_low_supply edge_us=100 iload=0.01 sel18=1: before=1.7997, dev_max=0.0014446, start_state_max=0.00010556..0.00010556, line_dev_pct=0.080256
+* ss_hot_low_supply, row line_step_deviation, met on the schematic: 0.232603 % (at most 1) at ss_hot_low_supply edge_us=10 iload=0.01 sel18=0; 4 values from 0.077599 to 0.2326
+* ss_hot_low_supply, row line_step_start_state, met on the schematic: 0.0001055574 (at most 0.1) at ss_hot_low_supply edge_us=10 iload=0.01 sel18=1; 8 values from 1.6113e-06 to 0.00010556
+
+lockout
+-------
+
+* ff_cold_high_supply iload=0.01 sel18=0: t_supply=0.0014, t_on=0.0021713, t_off=0.0094095, uvlo_rise_v=2.1713..2.1713, uvlo_fall_v=1.8905..1.8905, vout_peak=1.2052, uvlo_hyst_mv=280.8, vout_over_pct=0.4345
+* ff_cold_high_supply iload=0.01 sel18=1: t_supply=0.0014, t_on=0.002172, t_off=0.00941, uvlo_rise_v=2.172..2.172, uvlo_fall_v=1.89..1.89, vout_peak=1.8105, uvlo_hyst_mv=282.06, vout_over_pct=0.58467
+* ff_cold_high_supply, row uvlo_rise, met on the schematic: 2.17202 V (at most 2.35) at ff_cold_high_supply iload=0.01 sel18=1; 4 values from 2.1713 to 2.172
+* ff_cold_high_supply, row uvlo_fall, met on the schematic: 1.890462 V (at least 1.7, at most 2) at ff_cold_high_supply iload=0.01 sel18=0; 4 values from 1.89 to 1.8905
+* ff_cold_high_supply, row uvlo_hysteresis, met on the schematic: 280.797 mV (at least 100) at ff_cold_high_supply iload=0.01 sel18=0; 2 values from 280.8 to 282.06
+* ff_cold_high_supply, row uvlo_overshoot, met on the schematic: 0.584667 % (at most 5) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from 0.4345 to 0.58467
+
+* ff_hot_high_passives iload=0.01 sel18=0: t_supply=0.0014, t_on=0.0021841, t_off=0.0094021, uvlo_rise_v=2.1841..2.1841, uvlo_fall_v=1.8979..1.8979, vout_peak=1.2027, uvlo_hyst_mv=286.24, vout_over_pct=0.22808
+* ff_hot_high_passives iload=0.01 sel18=1: t_supply=0.0014, t_on=0.0021827, t_off=0.0094022, uvlo_rise_v=2.1827..2.1827, uvlo_fall_v=1.8978, vout_peak=1.8096, uvlo_hyst_mv=284.86, vout_over_pct=0.53322
+* ff_hot_high_passives, row uvlo_rise, met on the schematic: 2.1841 V (at most 2.35) at ff_hot_high_passives iload=0.01 sel18=0; 4 values from 2.1827 to 2.1841
+* ff_hot_high_passives, row uvlo_fall, met on the schematic: 1.897862 V (at least 1.7, at most 2) at ff_hot_high_passives iload=0.01 sel18=0; 3 values from 1.8978 to 1.8979
+* ff_hot_high_passives, row uvlo_hysteresis, met on the schematic: 284.859 mV (at least 100) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 284.86 to 286.24
+* ff_hot_high_passives, row uvlo_overshoot, met on the schematic: 0.533222 % (at most 5) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 0.22808 to 0.53322
+
+* ff_hot_low_supply iload=0.01 sel18=0: t_supply=0.0014, t_on=0.0021835, t_off=0.0094012, uvlo_rise_v=2.1835..2.1835, uvlo_fall_v=1.8988..1.8988, vout_peak=1.2041, uvlo_hyst_mv=284.7, vout_over_pct=0.34558
+* ff_hot_low_supply iload=0.01 sel18=1: t_supply=0.0014, t_on=0.0021766, t_off=0.0094009, uvlo_rise_v=2.1766..2.1766, uvlo_fall_v=1.8991, vout_peak=1.8107, uvlo_hyst_mv=277.52, vout_over_pct=0.5965
+* ff_hot_low_supply, row uvlo_rise, met on the schematic: 2.18349 V (at most 2.35) at ff_hot_low_supply iload=0.01 sel18=0; 4 values from 2.1766 to 2.1835
+* ff_hot_low_supply, row uvlo_fall, met on the schematic: 1.89909 V (at least 1.7, at most 2) at ff_hot_low_supply iload=0.01 sel18=1; 3 values from 1.8988 to 1.8991
+* ff_hot_low_supply, row uvlo_hysteresis, met on the schematic: 277.519 mV (at least 100) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 277.52 to 284.7
+* ff_hot_low_supply, row uvlo_overshoot, met on the schematic: 0.5965 % (at most 5) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 0.34558 to 0.5965
+
+* ss_cold_low_passives iload=0.01 sel18=0: t_supply=0.0014, t_on=0.0021719, t_off=0.0094092, uvlo_rise_v=2.1719..2.1719, uvlo_fall_v=1.8898..1.8898, vout_peak=1.2061, uvlo_hyst_mv=282.13, vout_over_pct=0.51117
+* ss_cold_low_passives iload=0.01 sel18=1: t_supply=0.0014, t_on=0.0021721, t_off=0.0094093, uvlo_rise_v=2.1721..2.1721, uvlo_fall_v=1.8897..1.8897, vout_peak=1.8103, uvlo_hyst_mv=282.4, vout_over_pct=0.56961
+* ss_cold_low_passives, row uvlo_rise, met on the schematic: 2.17208 V (at most 2.35) at ss_cold_low_passives iload=0.01 sel18=1; 4 values from 2.1719 to 2.1721
+* ss_cold_low_passives, row uvlo_fall, met on the schematic: 1.88981 V (at least 1.7, at most 2) at ss_cold_low_passives iload=0.01 sel18=0; 4 values from 1.8897 to 1.8898
+* ss_cold_low_passives, row uvlo_hysteresis, met on the schematic: 282.133 mV (at least 100) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from 282.13 to 282.4
+* ss_cold_low_passives, row uvlo_overshoot, met on the schematic: 0.569611 % (at most 5) at ss_cold_low_passives iload=0.01 sel18=1; 2 values from 0.51117 to 0.56961
+
+* ss_hot_low_supply iload=0.01 sel18=0: t_supply=0.0014, t_on=0.0021768, t_off=0.0094008, uvlo_rise_v=2.1768..2.1768, uvlo_fall_v=1.8988..1.8988, vout_peak=1.2049, uvlo_hyst_mv=278.05, vout_over_pct=0.40667
+* ss_hot_low_supply iload=0.01 sel18=1: t_supply=0.0014, t_on=0.0021812, t_off=0.0094008, uvlo_rise_v=2.1812..2.1812, uvlo_fall_v=1.8986..1.8986, vout_peak=1.8119, uvlo_hyst_mv=282.58, vout_over_pct=0.66228
+* ss_hot_low_supply, row uvlo_rise, met on the schematic: 2.18116 V (at most 2.35) at ss_hot_low_supply iload=0.01 sel18=1; 4 values from 2.1768 to 2.1812
+* ss_hot_low_supply, row uvlo_fall, met on the schematic: 1.89878 V (at least 1.7, at most 2) at ss_hot_low_supply iload=0.01 sel18=0; 4 values from 1.8986 to 1.8988
+* ss_hot_low_supply, row uvlo_hysteresis, met on the schematic: 278.052 mV (at least 100) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from 278.05 to 282.58
+* ss_hot_low_supply, row uvlo_overshoot, met on the schematic: 0.662278 % (at most 5) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 0.40667 to 0.66228
 
 loop
 ----
 
-* ff_cold_high_supply iload=0.0 sel18=0.0: ibias_ua=1.6118, pm_deg=55.285, ugf_hz=728.78, dc_phase_deg=-0.16312, dc_gain_db=106.63, crossings=1, valley_margin_deg=11.424, valley_hz=21.135
-* ff_cold_high_supply iload=0.0 sel18=1.0: ibias_ua=1.6118, pm_deg=55.975, ugf_hz=626.26, dc_phase_deg=-0.16897, dc_gain_db=106.01, crossings=1, valley_margin_deg=10.925, valley_hz=19.953
-* ff_cold_high_supply iload=0.02 sel18=0.0: ibias_ua=1.6117, pm_deg=54.362, ugf_hz=1.4446e+05, dc_phase_deg=-0.18341, dc_gain_db=124.34, crossings=1, valley_margin_deg=54.362, valley_hz=1.4446e+05
-* ff_cold_high_supply iload=0.02 sel18=1.0: ibias_ua=1.6117, pm_deg=55.34, ugf_hz=1.4429e+05, dc_phase_deg=-0.18341, dc_gain_db=118.62, crossings=1, valley_margin_deg=55.34, valley_hz=1.4429e+05
-* ff_cold_high_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=55.047..55.44(sigma 0.149), ugf_hz=709.51..737.14(sigma 10.5), dc_phase_deg=-0.16985..-0.15914(sigma 0.00346), dc_gain_db=106.44..106.85(sigma 0.135), crossings=1, valley_margin_deg=11.361..11.451(sigma 0.0336), valley_hz=21.135
-* ff_cold_high_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=55.686..56.139(sigma 0.168), ugf_hz=609.12..633.28(sigma 9.17), dc_phase_deg=-0.17583..-0.16492(sigma 0.00352), dc_gain_db=105.83..106.23(sigma 0.132), crossings=1, valley_margin_deg=10.854..10.956(sigma 0.0361), valley_hz=19.953
-* ff_cold_high_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=53.684..55.167(sigma 0.499), ugf_hz=1.3856e+05..1.4767e+05(sigma 3.37e+03), dc_phase_deg=-0.1928..-0.17756(sigma 0.00481), dc_gain_db=124.14..124.59(sigma 0.141), crossings=1, valley_margin_deg=53.684..55.167(sigma 0.499), valley_hz=1.3856e+05..1.4767e+05(sigma 3.37e+03)
-* ff_cold_high_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=54.639..56.138(sigma 0.492), ugf_hz=1.3837e+05..1.4754e+05(sigma 3.4e+03), dc_phase_deg=-0.19279..-0.17756(sigma 0.0048), dc_gain_db=118.48..118.85(sigma 0.113), crossings=1, valley_margin_deg=54.639..56.138(sigma 0.492), valley_hz=1.3837e+05..1.4754e+05(sigma 3.4e+03)
-* ff_cold_high_supply, row phase_margin, met on the schematic: 54.3618 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0; 4 values from 54.362 to 55.975
-* ff_cold_high_supply, row loop_polarity, met on the schematic: -0.183414 deg (at least -30, at most 30) at ff_cold_high_supply iload=0.02 sel18=0.0; 4 values from -0.18341 to -0.16312
-* ff_cold_high_supply, row phase_margin_no_load, met on the schematic: 54.3618 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0; 4 values from 54.362 to 55.975
-* ff_cold_high_supply, row loop_valley_margin, met on the schematic: 10.9245 deg (at least 10) at ff_cold_high_supply iload=0.0 sel18=1.0; 4 values from 10.925 to 55.34
-* ff_cold_high_supply, row phase_margin_mismatch, met on the schematic: 53.6835 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0 sample 5; 32 values from 53.684 to 56.139
+* ff_cold_high_supply iload=0.0 sel18=0.0: ibias_ua=1.6118, pm_deg=55.315, ugf_hz=736.54, dc_phase_deg=-0.16179, dc_gain_db=106.75, crossings=1, valley_margin_deg=11.383, valley_hz=21.135
+* ff_cold_high_supply iload=0.0 sel18=1.0: ibias_ua=1.6118, pm_deg=56.182, ugf_hz=654.25, dc_phase_deg=-0.16769, dc_gain_db=106.45, crossings=1, valley_margin_deg=10.923, valley_hz=19.953
+* ff_cold_high_supply iload=0.02 sel18=0.0: ibias_ua=1.6117, pm_deg=54.223, ugf_hz=1.4464e+05, dc_phase_deg=-0.17297, dc_gain_db=124.34, crossings=1, valley_margin_deg=54.223, valley_hz=1.4464e+05
+* ff_cold_high_supply iload=0.02 sel18=1.0: ibias_ua=1.6117, pm_deg=55.244, ugf_hz=1.4414e+05, dc_phase_deg=-0.178, dc_gain_db=118.62, crossings=1, valley_margin_deg=55.244, valley_hz=1.4414e+05
+* ff_cold_high_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=55.066..55.452(sigma 0.124), ugf_hz=714.77..780.91(sigma 19.5), dc_phase_deg=-0.16875..-0.15778(sigma 0.00353), dc_gain_db=106.51..107.83(sigma 0.399), crossings=1, valley_margin_deg=11.332..11.414(sigma 0.0271), valley_hz=21.135
+* ff_cold_high_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), pm_deg=55.849..57.945(sigma 0.661), ugf_hz=628.72..1003(sigma 127), dc_phase_deg=-0.17347..-0.1636(sigma 0.00332), dc_gain_db=106.09..110.99(sigma 1.65), crossings=1, valley_margin_deg=10.859..11.452(sigma 0.195), valley_hz=19.953..21.135(sigma 0.418)
+* ff_cold_high_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=1.5136..1.6584(sigma 0.0603), pm_deg=53.521..55.002(sigma 0.5), ugf_hz=1.3869e+05..1.4782e+05(sigma 3.38e+03), dc_phase_deg=-0.18225..-0.16739(sigma 0.00479), dc_gain_db=124.14..124.59(sigma 0.141), crossings=1, valley_margin_deg=53.521..55.002(sigma 0.5), valley_hz=1.3869e+05..1.4782e+05(sigma 3.38e+03)
+* ff_cold_high_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=1.5136..1.6584(sigma 0.0603), pm_deg=54.536..56.035(sigma 0.493), ugf_hz=1.3823e+05..1.4735e+05(sigma 3.39e+03), dc_phase_deg=-0.18733..-0.17225(sigma 0.00479), dc_gain_db=118.48..118.84(sigma 0.112), crossings=1, valley_margin_deg=54.536..56.035(sigma 0.493), valley_hz=1.3823e+05..1.4735e+05(sigma 3.39e+03)
+* ff_cold_high_supply, row phase_margin, met on the schematic: 54.2232 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0; 4 values from 54.223 to 56.182
+* ff_cold_high_supply, row loop_polarity, met on the schematic: -0.177999 deg (at least -30, at most 30) at ff_cold_high_supply iload=0.02 sel18=1.0; 4 values from -0.178 to -0.16179
+* ff_cold_high_supply, row phase_margin_no_load, met on the schematic: 54.2232 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0; 4 values from 54.223 to 56.182
+* ff_cold_high_supply, row loop_valley_margin, met on the schematic: 10.9232 deg (at least 10) at ff_cold_high_supply iload=0.0 sel18=1.0; 4 values from 10.923 to 55.244
+* ff_cold_high_supply, row phase_margin_mismatch, met on the schematic: 53.5214 deg (at least 45) at ff_cold_high_supply iload=0.02 sel18=0.0 sample 5; 32 values from 53.521 to 57.945
 
-* ff_hot_high_passives iload=0.0 sel18=0.0: ibias_ua=2.1629, pm_deg=53.936, ugf_hz=357.9, dc_phase_deg=-0.079228, dc_gain_db=87.581, crossings=1, valley_margin_deg=15.698, valley_hz=21.135
-* ff_hot_high_passives iload=0.0 sel18=1.0: ibias_ua=2.1629, pm_deg=53.387, ugf_hz=306.92, dc_phase_deg=-0.093428, dc_gain_db=88.758, crossings=1, valley_margin_deg=14.467, valley_hz=19.953
-* ff_hot_high_passives iload=0.02 sel18=0.0: ibias_ua=2.1629, pm_deg=57.515, ugf_hz=98176, dc_phase_deg=-0.20974, dc_gain_db=119.61, crossings=1, valley_margin_deg=57.515, valley_hz=98176
-* ff_hot_high_passives iload=0.02 sel18=1.0: ibias_ua=2.1629, pm_deg=58.892, ugf_hz=97800, dc_phase_deg=-0.21052, dc_gain_db=113.63, crossings=1, valley_margin_deg=58.892, valley_hz=97800
-* ff_hot_high_passives iload=0.0 sel18=0.0 mismatch: ibias_ua=2.076..2.2027(sigma 0.0526), pm_deg=53.693..54.052(sigma 0.13), ugf_hz=350.8..361.43(sigma 3.77), dc_phase_deg=-0.084292..-0.077713(sigma 0.00251), dc_gain_db=87.283..88.5(sigma 0.467), crossings=1, valley_margin_deg=15.162..15.879(sigma 0.278), valley_hz=21.135
-* ff_hot_high_passives iload=0.0 sel18=1.0 mismatch: ibias_ua=2.076..2.2027(sigma 0.0526), pm_deg=53.091..53.532(sigma 0.157), ugf_hz=300.67..309.84(sigma 3.24), dc_phase_deg=-0.098679..-0.091963(sigma 0.00261), dc_gain_db=88.528..89.506(sigma 0.383), crossings=1, valley_margin_deg=14.049..14.592(sigma 0.214), valley_hz=18.837..19.953(sigma 0.578)
-* ff_hot_high_passives iload=0.02 sel18=0.0 mismatch: ibias_ua=2.076..2.2027(sigma 0.0525), pm_deg=57.141..57.967(sigma 0.272), ugf_hz=95406..99548(sigma 1.51e+03), dc_phase_deg=-0.22086..-0.20513(sigma 0.00593), dc_gain_db=119.46..119.94(sigma 0.158), crossings=1, valley_margin_deg=57.141..57.967(sigma 0.272), valley_hz=95406..99548(sigma 1.51e+03)
-* ff_hot_high_passives iload=0.02 sel18=1.0 mismatch: ibias_ua=2.076..2.2027(sigma 0.0525), pm_deg=58.506..59.338(sigma 0.269), ugf_hz=95031..99170(sigma 1.51e+03), dc_phase_deg=-0.22167..-0.20588(sigma 0.00595), dc_gain_db=113.54..113.93(sigma 0.145), crossings=1, valley_margin_deg=58.506..59.338(sigma 0.269), valley_hz=95031..99170(sigma 1.51e+03)
-* ff_hot_high_passives, row phase_margin, met on the schematic: 53.3872 deg (at least 45) at ff_hot_high_passives iload=0.0 sel18=1.0; 4 values from 53.387 to 58.892
-* ff_hot_high_passives, row loop_polarity, met on the schematic: -0.210521 deg (at least -30, at most 30) at ff_hot_high_passives iload=0.02 sel18=1.0; 4 values from -0.21052 to -0.079228
-* ff_hot_high_passives, row phase_margin_no_load, met on the schematic: 53.3872 deg (at least 45) at ff_hot_high_passives iload=0.0 sel18=1.0; 4 values from 53.387 to 58.892
-* ff_hot_high_passives, row loop_valley_margin, met on the schematic: 14.4673 deg (at least 10) at ff_hot_high_passives iload=0.0 sel18=1.0; 4 values from 14.467 to 58.892
-* ff_hot_high_passives, row phase_margin_mismatch, met on the schematic: 53.0908 deg (at least 45) at ff_hot_high_passives iload=0.0 sel18=1.0 sample 1; 32 values from 53.091 to 59.338
+* ff_hot_high_passives: not run
 
-* ff_hot_low_supply iload=0.0 sel18=0.0: ibias_ua=2.4277, pm_deg=53.608, ugf_hz=434.37, dc_phase_deg=-0.062693, dc_gain_db=86.943, crossings=1, valley_margin_deg=15.854, valley_hz=28.184
-* ff_hot_low_supply iload=0.0 sel18=1.0: ibias_ua=2.4277, pm_deg=52.903, ugf_hz=372.53, dc_phase_deg=-0.071972, dc_gain_db=87.804, crossings=1, valley_margin_deg=14.673, valley_hz=25.119
-* ff_hot_low_supply iload=0.02 sel18=0.0: ibias_ua=2.4277, pm_deg=61.009, ugf_hz=1.0193e+05, dc_phase_deg=-0.14935, dc_gain_db=113.57, crossings=1, valley_margin_deg=61.009, valley_hz=1.0193e+05
-* ff_hot_low_supply iload=0.02 sel18=1.0: ibias_ua=2.4277, pm_deg=63.901, ugf_hz=98546, dc_phase_deg=-0.15087, dc_gain_db=103.13, crossings=1, valley_margin_deg=63.901, valley_hz=98546
-* ff_hot_low_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), pm_deg=53.362..53.732(sigma 0.133), ugf_hz=426.13..438.6(sigma 4.4), dc_phase_deg=-0.0665..-0.061553(sigma 0.00189), dc_gain_db=86.63..87.922(sigma 0.5), crossings=1, valley_margin_deg=15.239..16.048(sigma 0.317), valley_hz=26.607..28.184(sigma 0.816)
-* ff_hot_low_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), pm_deg=52.596..53.054(sigma 0.162), ugf_hz=365.28..376(sigma 3.76), dc_phase_deg=-0.075948..-0.070853(sigma 0.00199), dc_gain_db=87.563..88.588(sigma 0.403), crossings=1, valley_margin_deg=14.23..14.81(sigma 0.231), valley_hz=25.119
-* ff_hot_low_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), pm_deg=60.679..61.392(sigma 0.233), ugf_hz=99191..1.0322e+05(sigma 1.47e+03), dc_phase_deg=-0.15682..-0.14607(sigma 0.00403), dc_gain_db=113.42..113.9(sigma 0.158), crossings=1, valley_margin_deg=60.679..61.392(sigma 0.233), valley_hz=99191..1.0322e+05(sigma 1.47e+03)
-* ff_hot_low_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), pm_deg=63.575..64.283(sigma 0.232), ugf_hz=95872..99697(sigma 1.41e+03), dc_phase_deg=-0.1584..-0.14754(sigma 0.00406), dc_gain_db=102.98..103.44(sigma 0.16), crossings=1, valley_margin_deg=63.575..64.283(sigma 0.232), valley_hz=95872..99697(sigma 1.41e+03)
-* ff_hot_low_supply, row phase_margin, met on the schematic: 52.903 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 52.903 to 63.901
-* ff_hot_low_supply, row loop_polarity, met on the schematic: -0.150873 deg (at least -30, at most 30) at ff_hot_low_supply iload=0.02 sel18=1.0; 4 values from -0.15087 to -0.062693
-* ff_hot_low_supply, row phase_margin_no_load, met on the schematic: 52.903 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 52.903 to 63.901
-* ff_hot_low_supply, row loop_valley_margin, met on the schematic: 14.6732 deg (at least 10) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 14.673 to 63.901
-* ff_hot_low_supply, row phase_margin_mismatch, met on the schematic: 52.596 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0 sample 1; 32 values from 52.596 to 64.283
+* ff_hot_low_supply iload=0.0 sel18=0.0: ibias_ua=2.4276, pm_deg=54.853, ugf_hz=539.51, dc_phase_deg=-0.063158, dc_gain_db=89.868, crossings=1, valley_margin_deg=15.492, valley_hz=26.607
+* ff_hot_low_supply iload=0.0 sel18=1.0: ibias_ua=2.4276, pm_deg=53.29, ugf_hz=394.17, dc_phase_deg=-0.064784, dc_gain_db=86.725, crossings=1, valley_margin_deg=15.355, valley_hz=26.607
+* ff_hot_low_supply iload=0.02 sel18=0.0: ibias_ua=2.4275, pm_deg=60.967, ugf_hz=1.0209e+05, dc_phase_deg=-0.098021, dc_gain_db=110.1, crossings=1, valley_margin_deg=60.967, valley_hz=1.0209e+05
+* ff_hot_low_supply iload=0.02 sel18=1.0: ibias_ua=2.4275, pm_deg=63.878, ugf_hz=98383, dc_phase_deg=-0.046505, dc_gain_db=92.978, crossings=1, valley_margin_deg=63.878, valley_hz=98383
+* ff_hot_low_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=2.3356..2.4705(sigma 0.0564), pm_deg=54.3..55.034(sigma 0.243), ugf_hz=482.5..585.18(sigma 38.5), dc_phase_deg=-0.069634..-0.057005(sigma 0.00453), dc_gain_db=87.133..92.26(sigma 1.93), crossings=1, valley_margin_deg=14.79..16.297(sigma 0.529), valley_hz=25.119..28.184(sigma 1.28)
+* ff_hot_low_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=2.3356..2.4705(sigma 0.0564), pm_deg=45.786..55.597(sigma 3.61), ugf_hz=229.29..516.92(sigma 110), dc_phase_deg=-0.072488..-0.056166(sigma 0.00657), dc_gain_db=76.038..91.427(sigma 5.91), crossings=1, valley_margin_deg=14.585..18.314(sigma 1.43), valley_hz=25.119..31.623(sigma 2.58)
+* ff_hot_low_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=2.3355..2.4704(sigma 0.0564), pm_deg=60.664..61.322(sigma 0.249), ugf_hz=99135..1.0342e+05(sigma 1.55e+03), dc_phase_deg=-0.10695..-0.086815(sigma 0.00807), dc_gain_db=108.85..110.9(sigma 0.748), crossings=1, valley_margin_deg=60.664..61.322(sigma 0.249), valley_hz=99135..1.0342e+05(sigma 1.55e+03)
+* ff_hot_low_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=2.3355..2.4704(sigma 0.0564), pm_deg=63.513..64.255(sigma 0.263), ugf_hz=95690..99582(sigma 1.44e+03), dc_phase_deg=-0.061486..-0.031693(sigma 0.0113), dc_gain_db=89.463..95.363(sigma 2.24), crossings=1, valley_margin_deg=63.513..64.255(sigma 0.263), valley_hz=95690..99582(sigma 1.44e+03)
+* ff_hot_low_supply, row phase_margin, met on the schematic: 53.2902 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 53.29 to 63.878
+* ff_hot_low_supply, row loop_polarity, met on the schematic: -0.0980215 deg (at least -30, at most 30) at ff_hot_low_supply iload=0.02 sel18=0.0; 4 values from -0.098021 to -0.046505
+* ff_hot_low_supply, row phase_margin_no_load, met on the schematic: 53.2902 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 53.29 to 63.878
+* ff_hot_low_supply, row loop_valley_margin, met on the schematic: 15.3552 deg (at least 10) at ff_hot_low_supply iload=0.0 sel18=1.0; 4 values from 15.355 to 63.878
+* ff_hot_low_supply, row phase_margin_mismatch, met on the schematic: 45.7865 deg (at least 45) at ff_hot_low_supply iload=0.0 sel18=1.0 sample 2; 32 values from 45.786 to 64.255
 
-* ss_cold_low_passives iload=0.0 sel18=0.0: ibias_ua=1.8903, pm_deg=55.109, ugf_hz=994.96, dc_phase_deg=-0.11243, dc_gain_db=106.49, crossings=1, valley_margin_deg=11.116, valley_hz=29.854
-* ss_cold_low_passives iload=0.0 sel18=1.0: ibias_ua=1.8903, pm_deg=55.728, ugf_hz=854.34, dc_phase_deg=-0.11496, dc_gain_db=105.35, crossings=1, valley_margin_deg=10.878, valley_hz=28.184
-* ss_cold_low_passives iload=0.02 sel18=0.0: ibias_ua=1.8903, pm_deg=59.073, ugf_hz=1.5059e+05, dc_phase_deg=-0.11494, dc_gain_db=119.02, crossings=1, valley_margin_deg=59.073, valley_hz=1.5059e+05
-* ss_cold_low_passives iload=0.02 sel18=1.0: ibias_ua=1.8903, pm_deg=61.476, ugf_hz=1.4756e+05, dc_phase_deg=-0.1149, dc_gain_db=109.33, crossings=1, valley_margin_deg=61.476, valley_hz=1.4756e+05
-* ss_cold_low_passives iload=0.0 sel18=0.0 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), pm_deg=54.898..55.247(sigma 0.134), ugf_hz=971.53..1006.2(sigma 13), dc_phase_deg=-0.11627..-0.10992(sigma 0.00197), dc_gain_db=106.3..106.68(sigma 0.128), crossings=1, valley_margin_deg=11.058..11.145(sigma 0.0303), valley_hz=29.854
-* ss_cold_low_passives iload=0.0 sel18=1.0 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), pm_deg=55.475..55.877(sigma 0.149), ugf_hz=833.53..863.76(sigma 11.3), dc_phase_deg=-0.11887..-0.11243(sigma 0.00199), dc_gain_db=105.18..105.53(sigma 0.119), crossings=1, valley_margin_deg=10.812..10.906(sigma 0.0326), valley_hz=28.184
-* ss_cold_low_passives iload=0.02 sel18=0.0 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), pm_deg=58.492..59.761(sigma 0.43), ugf_hz=1.4508e+05..1.5352e+05(sigma 3.13e+03), dc_phase_deg=-0.1199..-0.1115(sigma 0.00255), dc_gain_db=118.83..119.24(sigma 0.133), crossings=1, valley_margin_deg=58.492..59.761(sigma 0.43), valley_hz=1.4508e+05..1.5352e+05(sigma 3.13e+03)
-* ss_cold_low_passives iload=0.02 sel18=1.0 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), pm_deg=60.879..62.165(sigma 0.423), ugf_hz=1.4213e+05..1.504e+05(sigma 3.08e+03), dc_phase_deg=-0.11987..-0.11147(sigma 0.00255), dc_gain_db=109.25..109.52(sigma 0.0842), crossings=1, valley_margin_deg=60.879..62.165(sigma 0.423), valley_hz=1.4213e+05..1.504e+05(sigma 3.08e+03)
-* ss_cold_low_passives, row phase_margin, met on the schematic: 55.1091 deg (at least 45) at ss_cold_low_passives iload=0.0 sel18=0.0; 4 values from 55.109 to 61.476
-* ss_cold_low_passives, row loop_polarity, met on the schematic: -0.114961 deg (at least -30, at most 30) at ss_cold_low_passives iload=0.0 sel18=1.0; 4 values from -0.11496 to -0.11243
-* ss_cold_low_passives, row phase_margin_no_load, met on the schematic: 55.1091 deg (at least 45) at ss_cold_low_passives iload=0.0 sel18=0.0; 4 values from 55.109 to 61.476
-* ss_cold_low_passives, row loop_valley_margin, met on the schematic: 10.8777 deg (at least 10) at ss_cold_low_passives iload=0.0 sel18=1.0; 4 values from 10.878 to 61.476
-* ss_cold_low_passives, row phase_margin_mismatch, met on the schematic: 54.8985 deg (at least 45) at ss_cold_low_passives iload=0.0 sel18=0.0 sample 1; 32 values from 54.898 to 62.165
+* ss_cold_low_passives: not run
 
-* ss_hot_low_supply iload=0.0 sel18=0.0: ibias_ua=2.4823, pm_deg=53.585, ugf_hz=474.01, dc_phase_deg=-0.080564, dc_gain_db=92.802, crossings=1, valley_margin_deg=13.447, valley_hz=25.119
-* ss_hot_low_supply iload=0.0 sel18=1.0: ibias_ua=2.4823, pm_deg=52.981, ugf_hz=406.36, dc_phase_deg=-0.086826, dc_gain_db=92.376, crossings=1, valley_margin_deg=12.981, valley_hz=23.714
-* ss_hot_low_supply iload=0.02 sel18=0.0: ibias_ua=2.4822, pm_deg=61.475, ugf_hz=1.0117e+05, dc_phase_deg=-0.13636, dc_gain_db=113.62, crossings=1, valley_margin_deg=61.475, valley_hz=1.0117e+05
-* ss_hot_low_supply iload=0.02 sel18=1.0: ibias_ua=2.4822, pm_deg=64.556, ugf_hz=97851, dc_phase_deg=-0.13717, dc_gain_db=103.11, crossings=1, valley_margin_deg=64.556, valley_hz=97851
-* ss_hot_low_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=2.3945..2.5241(sigma 0.0547), pm_deg=53.376..53.691(sigma 0.113), ugf_hz=465.39..478.63(sigma 4.63), dc_phase_deg=-0.083823..-0.079675(sigma 0.00168), dc_gain_db=92.658..93.195(sigma 0.213), crossings=1, valley_margin_deg=13.252..13.502(sigma 0.102), valley_hz=23.714..25.119(sigma 0.497)
-* ss_hot_low_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=2.3945..2.5241(sigma 0.0547), pm_deg=52.722..53.118(sigma 0.139), ugf_hz=398.78..410.15(sigma 3.96), dc_phase_deg=-0.090173..-0.085837(sigma 0.00174), dc_gain_db=92.239..92.751(sigma 0.2), crossings=1, valley_margin_deg=12.797..13.037(sigma 0.0971), valley_hz=23.714
-* ss_hot_low_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=61.159..61.841(sigma 0.223), ugf_hz=98606..1.0242e+05(sigma 1.38e+03), dc_phase_deg=-0.14286..-0.13332(sigma 0.0035), dc_gain_db=113.47..113.94(sigma 0.153), crossings=1, valley_margin_deg=61.159..61.841(sigma 0.223), valley_hz=98606..1.0242e+05(sigma 1.38e+03)
-* ss_hot_low_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=64.245..64.921(sigma 0.223), ugf_hz=95351..98963(sigma 1.33e+03), dc_phase_deg=-0.14377..-0.13411(sigma 0.00356), dc_gain_db=102.97..103.42(sigma 0.156), crossings=1, valley_margin_deg=64.245..64.921(sigma 0.223), valley_hz=95351..98963(sigma 1.33e+03)
-* ss_hot_low_supply, row phase_margin, met on the schematic: 52.9813 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=1.0; 4 values from 52.981 to 64.556
-* ss_hot_low_supply, row loop_polarity, met on the schematic: -0.137172 deg (at least -30, at most 30) at ss_hot_low_supply iload=0.02 sel18=1.0; 4 values from -0.13717 to -0.080564
-* ss_hot_low_supply, row phase_margin_no_load, met on the schematic: 52.9813 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=1.0; 4 values from 52.981 to 64.556
-* ss_hot_low_supply, row loop_valley_margin, met on the schematic: 12.9812 deg (at least 10) at ss_hot_low_supply iload=0.0 sel18=1.0; 4 values from 12.981 to 64.556
-* ss_hot_low_supply, row phase_margin_mismatch, met on the schematic: 52.7219 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=1.0 sample 1; 32 values from 52.722 to 64.921
+* ss_hot_low_supply iload=0.0 sel18=0.0: ibias_ua=2.4822, pm_deg=54.63, ugf_hz=562.2, dc_phase_deg=-0.081148, dc_gain_db=94.718, crossings=1, valley_margin_deg=13.51, valley_hz=25.119
+* ss_hot_low_supply iload=0.0 sel18=1.0: ibias_ua=2.4822, pm_deg=55.666, ugf_hz=563.18, dc_phase_deg=-0.087025, dc_gain_db=95.764, crossings=1, valley_margin_deg=13.231, valley_hz=23.714
+* ss_hot_low_supply iload=0.02 sel18=0.0: ibias_ua=2.4821, pm_deg=61.435, ugf_hz=1.0141e+05, dc_phase_deg=-0.13183, dc_gain_db=113.54, crossings=1, valley_margin_deg=61.435, valley_hz=1.0141e+05
+* ss_hot_low_supply iload=0.02 sel18=1.0: ibias_ua=2.4821, pm_deg=64.478, ugf_hz=97741, dc_phase_deg=-0.13341, dc_gain_db=102.93, crossings=1, valley_margin_deg=64.478, valley_hz=97741
+* ss_hot_low_supply iload=0.0 sel18=0.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=53.95..55.004(sigma 0.367), ugf_hz=500.25..631.83(sigma 46.9), dc_phase_deg=-0.086308..-0.078314(sigma 0.00312), dc_gain_db=92.926..96.929(sigma 1.45), crossings=1, valley_margin_deg=13.255..13.719(sigma 0.167), valley_hz=23.714..25.119(sigma 0.497)
+* ss_hot_low_supply iload=0.0 sel18=1.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=46.099..56.108(sigma 4.11), ugf_hz=257.73..616.02(sigma 144), dc_phase_deg=-0.088345..-0.075838(sigma 0.00416), dc_gain_db=84.891..96.634(sigma 4.65), crossings=1, valley_margin_deg=13.198..13.728(sigma 0.172), valley_hz=23.714..25.119(sigma 0.751)
+* ss_hot_low_supply iload=0.02 sel18=0.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=61.014..61.699(sigma 0.209), ugf_hz=98773..1.0248e+05(sigma 1.36e+03), dc_phase_deg=-0.13821..-0.1291(sigma 0.00329), dc_gain_db=113.39..113.86(sigma 0.147), crossings=1, valley_margin_deg=61.014..61.699(sigma 0.209), valley_hz=98773..1.0248e+05(sigma 1.36e+03)
+* ss_hot_low_supply iload=0.02 sel18=1.0 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), pm_deg=64.202..64.721(sigma 0.202), ugf_hz=95236..98898(sigma 1.35e+03), dc_phase_deg=-0.13997..-0.13094(sigma 0.00317), dc_gain_db=102.79..103.25(sigma 0.143), crossings=1, valley_margin_deg=64.202..64.721(sigma 0.202), valley_hz=95236..98898(sigma 1.35e+03)
+* ss_hot_low_supply, row phase_margin, met on the schematic: 54.6298 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=0.0; 4 values from 54.63 to 64.478
+* ss_hot_low_supply, row loop_polarity, met on the schematic: -0.133407 deg (at least -30, at most 30) at ss_hot_low_supply iload=0.02 sel18=1.0; 4 values from -0.13341 to -0.081148
+* ss_hot_low_supply, row phase_margin_no_load, met on the schematic: 54.6298 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=0.0; 4 values from 54.63 to 64.478
+* ss_hot_low_supply, row loop_valley_margin, met on the schematic: 13.2309 deg (at least 10) at ss_hot_low_supply iload=0.0 sel18=1.0; 4 values from 13.231 to 64.478
+* ss_hot_low_supply, row phase_margin_mismatch, met on the schematic: 46.099 deg (at least 45) at ss_hot_low_supply iload=0.0 sel18=1.0 sample 4; 32 values from 46.099 to 64.721
 
 noise
 -----
 
-* ff_cold_high_supply iload=0.01 sel18=1: ibias_ua=1.6118, vout_uvrms=16.013, ref_out_uvrms=3.2603, ref_own_uvrms=14.08, ref_ratio=0.2316
-* ff_cold_high_supply iload=0.01 sel18=1 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), vout_uvrms=15.94..16.163(sigma 0.0682), ref_out_uvrms=3.2476..3.2694(sigma 0.00717), ref_own_uvrms=14.066..14.107(sigma 0.0161), ref_ratio=0.2309..0.2323(sigma 0.000447)
-* ff_cold_high_supply, row noise, met on the schematic: 16.0132 uVrms (at most 60) at ff_cold_high_supply iload=0.01 sel18=1
-* ff_cold_high_supply, row ref_ratio, met on the schematic: 0.2316 (at most 0.4) at ff_cold_high_supply iload=0.01 sel18=1
-* ff_cold_high_supply, row noise_stretch, met on the schematic: 16.0132 uVrms (at most 30) at ff_cold_high_supply iload=0.01 sel18=1
-* ff_cold_high_supply, row noise_mismatch, met on the schematic: 16.1626 uVrms (at most 60) at ff_cold_high_supply iload=0.01 sel18=1 sample 2; 8 values from 15.94 to 16.163
+* ff_cold_high_supply iload=0.01 sel18=1: ibias_ua=1.6118, vout_uvrms=16.019, ref_out_uvrms=3.2581, ref_own_uvrms=14.077, ref_ratio=0.2314
+* ff_cold_high_supply iload=0.01 sel18=1 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), vout_uvrms=15.948..16.169(sigma 0.0681), ref_out_uvrms=3.2448..3.2675(sigma 0.00745), ref_own_uvrms=14.061..14.104(sigma 0.0165), ref_ratio=0.2308..0.2322(sigma 0.00045)
+* ff_cold_high_supply, row noise, met on the schematic: 16.0194 uVrms (at most 60) at ff_cold_high_supply iload=0.01 sel18=1
+* ff_cold_high_supply, row ref_ratio, met on the schematic: 0.2314 (at most 0.4) at ff_cold_high_supply iload=0.01 sel18=1
+* ff_cold_high_supply, row noise_stretch, met on the schematic: 16.0194 uVrms (at most 30) at ff_cold_high_supply iload=0.01 sel18=1
+* ff_cold_high_supply, row noise_mismatch, met on the schematic: 16.169 uVrms (at most 60) at ff_cold_high_supply iload=0.01 sel18=1 sample 2; 8 values from 15.948 to 16.169
 
-* ff_hot_high_passives iload=0.01 sel18=1: ibias_ua=2.1629, vout_uvrms=20.322, ref_out_uvrms=4.4129, ref_own_uvrms=20.607, ref_ratio=0.2141
-* ff_hot_high_passives iload=0.01 sel18=1 mismatch: ibias_ua=2.076..2.2027(sigma 0.0526), vout_uvrms=20.246..20.441(sigma 0.0584), ref_out_uvrms=4.4021..4.4255(sigma 0.00803), ref_own_uvrms=20.589..20.645(sigma 0.0221), ref_ratio=0.2135..0.2149(sigma 0.000413)
-* ff_hot_high_passives, row noise, met on the schematic: 20.3219 uVrms (at most 60) at ff_hot_high_passives iload=0.01 sel18=1
-* ff_hot_high_passives, row ref_ratio, met on the schematic: 0.2141 (at most 0.4) at ff_hot_high_passives iload=0.01 sel18=1
-* ff_hot_high_passives, row noise_stretch, met on the schematic: 20.3219 uVrms (at most 30) at ff_hot_high_passives iload=0.01 sel18=1
-* ff_hot_high_passives, row noise_mismatch, met on the schematic: 20.4408 uVrms (at most 60) at ff_hot_high_passives iload=0.01 sel18=1 sample 2; 8 values from 20.246 to 20.441
+* ff_hot_high_passives iload=0.01 sel18=1: ibias_ua=2.1627, vout_uvrms=20.333, ref_out_uvrms=4.4089, ref_own_uvrms=20.6, ref_ratio=0.214
+* ff_hot_high_passives iload=0.01 sel18=1 mismatch: ibias_ua=2.0759..2.2025(sigma 0.0526), vout_uvrms=20.257..20.453(sigma 0.0586), ref_out_uvrms=4.3983..4.4215(sigma 0.00807), ref_own_uvrms=20.581..20.637(sigma 0.0223), ref_ratio=0.2134..0.2148(sigma 0.000417)
+* ff_hot_high_passives, row noise, met on the schematic: 20.3331 uVrms (at most 60) at ff_hot_high_passives iload=0.01 sel18=1
+* ff_hot_high_passives, row ref_ratio, met on the schematic: 0.214 (at most 0.4) at ff_hot_high_passives iload=0.01 sel18=1
+* ff_hot_high_passives, row noise_stretch, met on the schematic: 20.3331 uVrms (at most 30) at ff_hot_high_passives iload=0.01 sel18=1
+* ff_hot_high_passives, row noise_mismatch, met on the schematic: 20.4527 uVrms (at most 60) at ff_hot_high_passives iload=0.01 sel18=1 sample 2; 8 values from 20.257 to 20.453
 
-* ff_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4277, vout_uvrms=20.34, ref_out_uvrms=4.1443, ref_own_uvrms=19.27, ref_ratio=0.2151
-* ff_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), vout_uvrms=20.262..20.452(sigma 0.0612), ref_out_uvrms=4.1332..4.1534(sigma 0.00641), ref_own_uvrms=19.253..19.305(sigma 0.021), ref_ratio=0.2143..0.2157(sigma 0.000388)
-* ff_hot_low_supply, row noise, met on the schematic: 20.3395 uVrms (at most 60) at ff_hot_low_supply iload=0.01 sel18=1
-* ff_hot_low_supply, row ref_ratio, met on the schematic: 0.2151 (at most 0.4) at ff_hot_low_supply iload=0.01 sel18=1
-* ff_hot_low_supply, row noise_stretch, met on the schematic: 20.3395 uVrms (at most 30) at ff_hot_low_supply iload=0.01 sel18=1
-* ff_hot_low_supply, row noise_mismatch, met on the schematic: 20.4522 uVrms (at most 60) at ff_hot_low_supply iload=0.01 sel18=1 sample 2; 8 values from 20.262 to 20.452
+* ff_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4276, vout_uvrms=20.349, ref_out_uvrms=4.1402, ref_own_uvrms=19.261, ref_ratio=0.2149
+* ff_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3356..2.4705(sigma 0.0564), vout_uvrms=20.272..20.465(sigma 0.0607), ref_out_uvrms=4.1279..4.1494(sigma 0.00673), ref_own_uvrms=19.244..19.297(sigma 0.0211), ref_ratio=0.2142..0.2156(sigma 0.000391)
+* ff_hot_low_supply, row noise, met on the schematic: 20.3488 uVrms (at most 60) at ff_hot_low_supply iload=0.01 sel18=1
+* ff_hot_low_supply, row ref_ratio, met on the schematic: 0.2149 (at most 0.4) at ff_hot_low_supply iload=0.01 sel18=1
+* ff_hot_low_supply, row noise_stretch, met on the schematic: 20.3488 uVrms (at most 30) at ff_hot_low_supply iload=0.01 sel18=1
+* ff_hot_low_supply, row noise_mismatch, met on the schematic: 20.4646 uVrms (at most 60) at ff_hot_low_supply iload=0.01 sel18=1 sample 2; 8 values from 20.272 to 20.465
 
-* ss_cold_low_passives iload=0.01 sel18=1: ibias_ua=1.8903, vout_uvrms=16.001, ref_out_uvrms=3.0137, ref_own_uvrms=12.535, ref_ratio=0.2404
-* ss_cold_low_passives iload=0.01 sel18=1 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), vout_uvrms=15.931..16.142(sigma 0.061), ref_out_uvrms=3.0065..3.0192(sigma 0.00429), ref_own_uvrms=12.523..12.558(sigma 0.0143), ref_ratio=0.24..0.241(sigma 0.000307)
-* ss_cold_low_passives, row noise, met on the schematic: 16.0012 uVrms (at most 60) at ss_cold_low_passives iload=0.01 sel18=1
+* ss_cold_low_passives iload=0.01 sel18=1: ibias_ua=1.8903, vout_uvrms=16.009, ref_out_uvrms=3.0124, ref_own_uvrms=12.533, ref_ratio=0.2404
+* ss_cold_low_passives iload=0.01 sel18=1 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), vout_uvrms=15.939..16.156(sigma 0.0626), ref_out_uvrms=3.0046..3.0177(sigma 0.00445), ref_own_uvrms=12.52..12.556(sigma 0.0145), ref_ratio=0.2399..0.2409(sigma 0.000307)
+* ss_cold_low_passives, row noise, met on the schematic: 16.0089 uVrms (at most 60) at ss_cold_low_passives iload=0.01 sel18=1
 * ss_cold_low_passives, row ref_ratio, met on the schematic: 0.2404 (at most 0.4) at ss_cold_low_passives iload=0.01 sel18=1
-* ss_cold_low_passives, row noise_stretch, met on the schematic: 16.0012 uVrms (at most 30) at ss_cold_low_passives iload=0.01 sel18=1
-* ss_cold_low_passives, row noise_mismatch, met on the schematic: 16.1421 uVrms (at most 60) at ss_cold_low_passives iload=0.01 sel18=1 sample 2; 8 values from 15.931 to 16.142
+* ss_cold_low_passives, row noise_stretch, met on the schematic: 16.0089 uVrms (at most 30) at ss_cold_low_passives iload=0.01 sel18=1
+* ss_cold_low_passives, row noise_mismatch, met on the schematic: 16.1556 uVrms (at most 60) at ss_cold_low_passives iload=0.01 sel18=1 sample 2; 8 values from 15.939 to 16.156
 
-* ss_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4822, vout_uvrms=20.173, ref_out_uvrms=4.0435, ref_own_uvrms=18.613, ref_ratio=0.2172
-* ss_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3945..2.5241(sigma 0.0547), vout_uvrms=20.097..20.284(sigma 0.0584), ref_out_uvrms=4.0325..4.0519(sigma 0.00625), ref_own_uvrms=18.597..18.648(sigma 0.0204), ref_ratio=0.2165..0.2178(sigma 0.000372)
-* ss_hot_low_supply, row noise, met on the schematic: 20.1732 uVrms (at most 60) at ss_hot_low_supply iload=0.01 sel18=1
+* ss_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4822, vout_uvrms=20.195, ref_out_uvrms=4.0417, ref_own_uvrms=18.607, ref_ratio=0.2172
+* ss_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), vout_uvrms=20.086..20.294(sigma 0.0634), ref_out_uvrms=4.0291..4.0484(sigma 0.00602), ref_own_uvrms=18.59..18.641(sigma 0.0205), ref_ratio=0.2164..0.2177(sigma 0.000374)
+* ss_hot_low_supply, row noise, met on the schematic: 20.1945 uVrms (at most 60) at ss_hot_low_supply iload=0.01 sel18=1
 * ss_hot_low_supply, row ref_ratio, met on the schematic: 0.2172 (at most 0.4) at ss_hot_low_supply iload=0.01 sel18=1
-* ss_hot_low_supply, row noise_stretch, met on the schematic: 20.1732 uVrms (at most 30) at ss_hot_low_supply iload=0.01 sel18=1
-* ss_hot_low_supply, row noise_mismatch, met on the schematic: 20.2837 uVrms (at most 60) at ss_hot_low_supply iload=0.01 sel18=1 sample 2; 8 values from 20.097 to 20.284
+* ss_hot_low_supply, row noise_stretch, met on the schematic: 20.1945 uVrms (at most 30) at ss_hot_low_supply iload=0.01 sel18=1
+* ss_hot_low_supply, row noise_mismatch, met on the schematic: 20.2935 uVrms (at most 60) at ss_hot_low_supply iload=0.01 sel18=1 sample 2; 8 values from 20.086 to 20.294
 
 pass
 ----
@@ -296,196 +507,166 @@ pass
 * ss_hot_low_supply, row pass_ro, met on the schematic: 727.719 Ohm (at least 600) at ss_hot_low_supply
 * ss_hot_low_supply, row pass_ron, met on the schematic: 5.28846 Ohm (at most 10) at ss_hot_low_supply
 
-powerup
--------
-
-* ff_cold_high_supply iload=0.01 sel18=0: final=1.1999, peak=1.1999, lowest=-8.9141e-07, t_supply=6.9167e-05, t_settled=0.0083912, t_rise10=0.0029914, t_rise90=0.0037438, t_ref50=0.0019433, t_ref95=0.0038618, settle_ms=8.3221, overshoot_pct=0, final_err_pct=-0.01225, vout_min_v=-8.914e-07, vout_dip_pct=1.0797, iin_peak_ma=19.648, rise_ms=0.75246, refss_ramp_ms=1.9185
-* ff_cold_high_supply iload=0.01 sel18=1: final=1.7995, peak=1.7995, lowest=-9.6822e-07, t_supply=6.9167e-05, t_settled=0.00839, t_rise10=0.003001, t_rise90=0.0037486, t_ref50=0.0019422, t_ref95=0.0038607, settle_ms=8.3208, overshoot_pct=-5.5572e-05, final_err_pct=-0.029222, vout_min_v=-9.6822e-07, vout_dip_pct=0.34517, iin_peak_ma=23.082, rise_ms=0.74761, refss_ramp_ms=1.9185
-* ff_cold_high_supply iload=0.01 ramp_us=10 sel18=0: final=1.1998, peak=1.1998, lowest=-8.9427e-07, t_supply=6.9167e-06, t_settled=0.0083505, t_rise10=0.0029507, t_rise90=0.0037032, t_ref50=0.0019026, t_ref95=0.0038211, settle_ms=8.3436, overshoot_pct=0, final_err_pct=-0.0135, vout_min_v=-8.9427e-07, vout_dip_pct=1.0798, iin_peak_ma=19.65, rise_ms=0.75245, refss_ramp_ms=1.9185
-* ff_cold_high_supply iload=0.01 ramp_us=10 sel18=1: final=1.7995, peak=1.7995, lowest=-9.692e-07, t_supply=6.9167e-06, t_settled=0.0083497, t_rise10=0.0029605, t_rise90=0.0037081, t_ref50=0.0019017, t_ref95=0.0038202, settle_ms=8.3428, overshoot_pct=0, final_err_pct=-0.030444, vout_min_v=-9.692e-07, vout_dip_pct=0.34501, iin_peak_ma=23.079, rise_ms=0.7476, refss_ramp_ms=1.9185
-* ff_cold_high_supply iload=0.01 ramp_us=10000 sel18=0: final=1.2001, peak=1.2001, lowest=-7.23e-07, t_supply=0.0069167, t_settled=0.012152, t_rise10=0.0066888, t_rise90=0.0074707, t_ref50=0.0056063, t_ref95=0.0075904, settle_ms=5.2354, overshoot_pct=0, final_err_pct=0.0086667, vout_min_v=-7.23e-07, vout_dip_pct=0.9673, iin_peak_ma=19.336, rise_ms=0.7819, refss_ramp_ms=1.9841
-* ff_cold_high_supply iload=0.01 ramp_us=10000 sel18=1: final=1.7998, peak=1.7998, lowest=-7.4675e-07, t_supply=0.0069167, t_settled=0.012153, t_rise10=0.0066991, t_rise90=0.0074769, t_ref50=0.0056063, t_ref95=0.0075904, settle_ms=5.2359, overshoot_pct=0, final_err_pct=-0.0085, vout_min_v=-7.4675e-07, vout_dip_pct=0.47059, iin_peak_ma=22.521, rise_ms=0.77774, refss_ramp_ms=1.9841
-* ff_cold_high_supply iload=0.01 range_open=1 sel18=0: final=1.1999, peak=1.1999, lowest=-8.8815e-07, t_supply=6.9167e-05, t_settled=0.0083911, t_rise10=0.0029913, t_rise90=0.0037438, t_ref50=0.0019433, t_ref95=0.0038617, settle_ms=8.322, overshoot_pct=0, final_err_pct=-0.01225, vout_min_v=-8.8815e-07, vout_dip_pct=1.0799, iin_peak_ma=19.65, rise_ms=0.75246, refss_ramp_ms=1.9185
-* ff_cold_high_supply, row startup_time, met on the schematic: 8.32207 ms (at most 10) at ff_cold_high_supply iload=0.01 sel18=0; 2 values from 8.3208 to 8.3221
-* ff_cold_high_supply, row startup_overshoot, met on the schematic: 0 % (at most 5) at ff_cold_high_supply iload=0.01 sel18=0; 2 values from -5.5572e-05 to 0
-* ff_cold_high_supply, row startup_final, met on the schematic: -0.0292222 % (at least -2, at most 2) at ff_cold_high_supply iload=0.01 sel18=1; 2 values from -0.029222 to -0.01225
-* ff_cold_high_supply, row startup_dip, missed on the schematic: 1.0798 % (at most 1) at ff_cold_high_supply iload=0.01 ramp_us=10 sel18=0; 4 values from 0.34501 to 1.0798, 1 outside
-* ff_cold_high_supply, row startup_inrush, met on the schematic: 23.0788 mA (at most 40) at ff_cold_high_supply iload=0.01 ramp_us=10 sel18=1; 4 values from 19.336 to 23.079
-* ff_cold_high_supply, row startup_soft_start, met on the schematic: 1.9185 ms (at least 1) at ff_cold_high_supply iload=0.01 ramp_us=10 sel18=0; 4 values from 1.9185 to 1.9841
-* ff_cold_high_supply, row startup_open_range, met on the schematic: -0.01225 % (at least -2, at most 2) at ff_cold_high_supply iload=0.01 range_open=1 sel18=0
-
-* ff_hot_high_passives iload=0.01 sel18=0: final=1.1969, peak=1.1969, lowest=2.6822e-08, t_supply=6.9167e-05, t_settled=0.0095722, t_rise10=0.0012305, t_rise90=0.0027682, t_ref50=0.00092233, t_ref95=0.0028089, settle_ms=9.503, overshoot_pct=-0.00041775, final_err_pct=-0.25958, vout_min_v=2.6822e-08, vout_dip_pct=0.16046, iin_peak_ma=15.197, rise_ms=1.5377, refss_ramp_ms=1.8865
-* ff_hot_high_passives iload=0.01 sel18=1: final=1.7949, peak=1.7949, lowest=2.3794e-08, t_supply=6.9167e-05, t_settled=0.0095759, t_rise10=0.0012433, t_rise90=0.0027766, t_ref50=0.0009222, t_ref95=0.0028087, settle_ms=9.5067, overshoot_pct=-0.00016714, final_err_pct=-0.28572, vout_min_v=2.3794e-08, vout_dip_pct=0.015492, iin_peak_ma=15.298, rise_ms=1.5333, refss_ramp_ms=1.8865
-* ff_hot_high_passives iload=0.01 ramp_us=10 sel18=0: final=1.1967, peak=1.1967, lowest=1.9388e-07, t_supply=6.9167e-06, t_settled=0.009525, t_rise10=0.0011908, t_rise90=0.0027295, t_ref50=0.00088468, t_ref95=0.0027702, settle_ms=9.5181, overshoot_pct=0, final_err_pct=-0.27183, vout_min_v=1.9388e-07, vout_dip_pct=0.17394, iin_peak_ma=15.165, rise_ms=1.5387, refss_ramp_ms=1.8855
-* ff_hot_high_passives iload=0.01 ramp_us=10 sel18=1: final=1.7946, peak=1.7946, lowest=1.8787e-07, t_supply=6.9167e-06, t_settled=0.009529, t_rise10=0.0012043, t_rise90=0.0027385, t_ref50=0.00088514, t_ref95=0.0027706, settle_ms=9.5221, overshoot_pct=0, final_err_pct=-0.29806, vout_min_v=1.8787e-07, vout_dip_pct=0.020226, iin_peak_ma=15.243, rise_ms=1.5342, refss_ramp_ms=1.8855
-* ff_hot_high_passives iload=0.01 ramp_us=10000 sel18=0: final=1.2002, peak=1.2002, lowest=-3.897e-10, t_supply=0.0069167, t_settled=0.013066, t_rise10=0.0026262, t_rise90=0.0060259, t_ref50=0.0040803, t_ref95=0.0060679, settle_ms=6.149, overshoot_pct=0, final_err_pct=0.01525, vout_min_v=-3.897e-10, vout_dip_pct=28.55, iin_peak_ma=15.359, rise_ms=3.3998, refss_ramp_ms=1.9875
-* ff_hot_high_passives iload=0.01 ramp_us=10000 sel18=1: final=1.7998, peak=1.7998, lowest=-5.6947e-08, t_supply=0.0069167, t_settled=0.013071, t_rise10=0.0026668, t_rise90=0.0060361, t_ref50=0.0040806, t_ref95=0.0060679, settle_ms=6.154, overshoot_pct=0, final_err_pct=-0.011111, vout_min_v=-5.6947e-08, vout_dip_pct=27.131, iin_peak_ma=15.416, rise_ms=3.3693, refss_ramp_ms=1.9873
-* ff_hot_high_passives iload=0.01 range_open=1 sel18=0: final=1.1969, peak=1.1969, lowest=2.6822e-08, t_supply=6.9167e-05, t_settled=0.0095717, t_rise10=0.00123, t_rise90=0.0027677, t_ref50=0.00092181, t_ref95=0.0028084, settle_ms=9.5026, overshoot_pct=-0.00041775, final_err_pct=-0.2595, vout_min_v=2.6822e-08, vout_dip_pct=0.16284, iin_peak_ma=15.008, rise_ms=1.5377, refss_ramp_ms=1.8865
-* ff_hot_high_passives, row startup_time, met on the schematic: 9.50674 ms (at most 10) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from 9.503 to 9.5067
-* ff_hot_high_passives, row startup_overshoot, met on the schematic: -0.000167144 % (at most 5) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from -0.00041775 to -0.00016714
-* ff_hot_high_passives, row startup_final, met on the schematic: -0.285722 % (at least -2, at most 2) at ff_hot_high_passives iload=0.01 sel18=1; 2 values from -0.28572 to -0.25958
-* ff_hot_high_passives, row startup_dip, missed on the schematic: 28.5496 % (at most 1) at ff_hot_high_passives iload=0.01 ramp_us=10000 sel18=0; 4 values from 0.020226 to 28.55, 2 outside
-* ff_hot_high_passives, row startup_inrush, met on the schematic: 15.4159 mA (at most 40) at ff_hot_high_passives iload=0.01 ramp_us=10000 sel18=1; 4 values from 15.165 to 15.416
-* ff_hot_high_passives, row startup_soft_start, met on the schematic: 1.88549 ms (at least 1) at ff_hot_high_passives iload=0.01 ramp_us=10 sel18=1; 4 values from 1.8855 to 1.9875
-* ff_hot_high_passives, row startup_open_range, met on the schematic: -0.2595 % (at least -2, at most 2) at ff_hot_high_passives iload=0.01 range_open=1 sel18=0
-
-* ff_hot_low_supply iload=0.01 sel18=0: final=1.2004, peak=1.2004, lowest=5.8019e-09, t_supply=9.96e-05, t_settled=0.0051084, t_rise10=0.0010856, t_rise90=0.0023253, t_ref50=0.00081233, t_ref95=0.0023574, settle_ms=5.0088, overshoot_pct=0, final_err_pct=0.032, vout_min_v=5.8019e-09, vout_dip_pct=0.14085, iin_peak_ma=16.27, rise_ms=1.2397, refss_ramp_ms=1.5451
-* ff_hot_low_supply iload=0.01 sel18=1: final=1.7997, peak=1.7997, lowest=1.3765e-08, t_supply=9.96e-05, t_settled=0.0051107, t_rise10=0.0010957, t_rise90=0.0023326, t_ref50=0.00081169, t_ref95=0.0023568, settle_ms=5.0111, overshoot_pct=0, final_err_pct=-0.018833, vout_min_v=1.3765e-08, vout_dip_pct=0.0019308, iin_peak_ma=16.511, rise_ms=1.2369, refss_ramp_ms=1.5451
-* ff_hot_low_supply iload=0.01 ramp_us=10 sel18=0: final=1.2004, peak=1.2004, lowest=1.4203e-07, t_supply=9.96e-06, t_settled=0.0050638, t_rise10=0.0010405, t_rise90=0.0022806, t_ref50=0.0007678, t_ref95=0.0023127, settle_ms=5.0538, overshoot_pct=0, final_err_pct=0.031917, vout_min_v=1.4203e-07, vout_dip_pct=0.14841, iin_peak_ma=15.601, rise_ms=1.24, refss_ramp_ms=1.5449
-* ff_hot_low_supply iload=0.01 ramp_us=10 sel18=1: final=1.7997, peak=1.7997, lowest=1.3508e-07, t_supply=9.96e-06, t_settled=0.0050671, t_rise10=0.0010505, t_rise90=0.0022877, t_ref50=0.00076702, t_ref95=0.0023119, settle_ms=5.0571, overshoot_pct=0, final_err_pct=-0.018889, vout_min_v=1.3508e-07, vout_dip_pct=3.1686e-05, iin_peak_ma=16.159, rise_ms=1.2372, refss_ramp_ms=1.5449
-* ff_hot_low_supply iload=0.01 ramp_us=10000 sel18=0: final=1.2004, peak=1.2004, lowest=-4.8626e-10, t_supply=0.00996, t_settled=0.0087704, t_rise10=0.0036701, t_rise90=0.00701, t_ref50=0.0052647, t_ref95=0.0069895, settle_ms=0, overshoot_pct=0, final_err_pct=0.033167, vout_min_v=-4.8626e-10, vout_dip_pct=3.2262, iin_peak_ma=16.049, rise_ms=3.3399, refss_ramp_ms=1.7249
-* ff_hot_low_supply iload=0.01 ramp_us=10000 sel18=1: final=1.7997, peak=1.7997, lowest=2.3112e-09, t_supply=0.00996, t_settled=0.0087383, t_rise10=0.0037158, t_rise90=0.0070831, t_ref50=0.0052639, t_ref95=0.0070006, settle_ms=0, overshoot_pct=0, final_err_pct=-0.017722, vout_min_v=2.3112e-09, vout_dip_pct=3.5646, iin_peak_ma=17.402, rise_ms=3.3673, refss_ramp_ms=1.7368
-* ff_hot_low_supply iload=0.01 range_open=1 sel18=0: final=1.2004, peak=1.2004, lowest=5.8019e-09, t_supply=9.96e-05, t_settled=0.0051084, t_rise10=0.0010856, t_rise90=0.0023253, t_ref50=0.00081232, t_ref95=0.0023574, settle_ms=5.0088, overshoot_pct=0, final_err_pct=0.032, vout_min_v=5.8019e-09, vout_dip_pct=0.14118, iin_peak_ma=16.273, rise_ms=1.2397, refss_ramp_ms=1.5451
-* ff_hot_low_supply, row startup_time, met on the schematic: 5.01113 ms (at most 10) at ff_hot_low_supply iload=0.01 sel18=1; 2 values from 5.0088 to 5.0111
-* ff_hot_low_supply, row startup_overshoot, met on the schematic: 0 % (at most 5) at ff_hot_low_supply iload=0.01 sel18=0; 2 values from 0 to 0
-* ff_hot_low_supply, row startup_final, met on the schematic: 0.032 % (at least -2, at most 2) at ff_hot_low_supply iload=0.01 sel18=0; 2 values from -0.018833 to 0.032
-* ff_hot_low_supply, row startup_dip, missed on the schematic: 3.5646 % (at most 1) at ff_hot_low_supply iload=0.01 ramp_us=10000 sel18=1; 4 values from 3.1686e-05 to 3.5646, 2 outside
-* ff_hot_low_supply, row startup_inrush, met on the schematic: 17.402 mA (at most 40) at ff_hot_low_supply iload=0.01 ramp_us=10000 sel18=1; 4 values from 15.601 to 17.402
-* ff_hot_low_supply, row startup_soft_start, met on the schematic: 1.54485 ms (at least 1) at ff_hot_low_supply iload=0.01 ramp_us=10 sel18=0; 4 values from 1.5449 to 1.7368
-* ff_hot_low_supply, row startup_open_range, met on the schematic: 0.032 % (at least -2, at most 2) at ff_hot_low_supply iload=0.01 range_open=1 sel18=0
-
-* ss_cold_low_passives iload=0.01 sel18=0: final=1.2004, peak=1.2004, lowest=-9.2816e-07, t_supply=9.96e-05, t_settled=0.0037055, t_rise10=0.0027444, t_rise90=0.003195, t_ref50=0.0017587, t_ref95=0.0032834, settle_ms=3.6059, overshoot_pct=0, final_err_pct=0.032167, vout_min_v=-9.2816e-07, vout_dip_pct=1.6642, iin_peak_ma=24.321, rise_ms=0.45055, refss_ramp_ms=1.5248
-* ss_cold_low_passives iload=0.01 sel18=1: final=1.7998, peak=1.7998, lowest=-1.0088e-06, t_supply=9.96e-05, t_settled=0.0037047, t_rise10=0.0027527, t_rise90=0.0031997, t_ref50=0.0017588, t_ref95=0.0032836, settle_ms=3.605, overshoot_pct=0, final_err_pct=-0.0099444, vout_min_v=-1.0089e-06, vout_dip_pct=1.0736, iin_peak_ma=28.702, rise_ms=0.447, refss_ramp_ms=1.5248
-* ss_cold_low_passives iload=0.01 ramp_us=10 sel18=0: final=1.2004, peak=1.2004, lowest=-9.2279e-07, t_supply=9.96e-06, t_settled=0.0036506, t_rise10=0.0026895, t_rise90=0.00314, t_ref50=0.0017037, t_ref95=0.0032285, settle_ms=3.6406, overshoot_pct=0, final_err_pct=0.032167, vout_min_v=-9.2279e-07, vout_dip_pct=1.6642, iin_peak_ma=24.364, rise_ms=0.45054, refss_ramp_ms=1.5247
-* ss_cold_low_passives iload=0.01 ramp_us=10 sel18=1: final=1.7998, peak=1.7998, lowest=-9.9403e-07, t_supply=9.96e-06, t_settled=0.0036575, t_rise10=0.0026974, t_rise90=0.0031444, t_ref50=0.0017034, t_ref95=0.0032282, settle_ms=3.6475, overshoot_pct=0, final_err_pct=-0.0099444, vout_min_v=-9.9403e-07, vout_dip_pct=1.0741, iin_peak_ma=28.68, rise_ms=0.447, refss_ramp_ms=1.5248
-* ss_cold_low_passives iload=0.01 ramp_us=10000 sel18=0: final=1.2004, peak=1.2004, lowest=-6.3831e-07, t_supply=0.00996, t_settled=0.0104, t_rise10=0.0079606, t_rise90=0.0094217, t_ref50=0.0072474, t_ref95=0.0080328, settle_ms=0.43983, overshoot_pct=0, final_err_pct=0.032167, vout_min_v=-6.3831e-07, vout_dip_pct=71.303, iin_peak_ma=34.301, rise_ms=1.4611, refss_ramp_ms=0.78537
-* ss_cold_low_passives iload=0.01 ramp_us=10000 sel18=1: final=1.7998, peak=1.7998, lowest=-3.9668e-07, t_supply=0.00996, t_settled=0.010406, t_rise10=0.0079683, t_rise90=0.0094342, t_ref50=0.0072474, t_ref95=0.0080478, settle_ms=0.44638, overshoot_pct=0, final_err_pct=-0.0099444, vout_min_v=-3.9667e-07, vout_dip_pct=59.816, iin_peak_ma=38.3, rise_ms=1.4659, refss_ramp_ms=0.80037
-* ss_cold_low_passives iload=0.01 range_open=1 sel18=0: final=1.2004, peak=1.2004, lowest=-9.2815e-07, t_supply=9.96e-05, t_settled=0.0037054, t_rise10=0.0027444, t_rise90=0.003195, t_ref50=0.0017587, t_ref95=0.0032834, settle_ms=3.6058, overshoot_pct=0, final_err_pct=0.032167, vout_min_v=-9.2815e-07, vout_dip_pct=1.6642, iin_peak_ma=24.32, rise_ms=0.45055, refss_ramp_ms=1.5248
-* ss_cold_low_passives, row startup_time, met on the schematic: 3.60585 ms (at most 10) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from 3.605 to 3.6059
-* ss_cold_low_passives, row startup_overshoot, met on the schematic: 0 % (at most 5) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from 0 to 0
-* ss_cold_low_passives, row startup_final, met on the schematic: 0.0321667 % (at least -2, at most 2) at ss_cold_low_passives iload=0.01 sel18=0; 2 values from -0.0099444 to 0.032167
-* ss_cold_low_passives, row startup_dip, missed on the schematic: 71.303 % (at most 1) at ss_cold_low_passives iload=0.01 ramp_us=10000 sel18=0; 4 values from 1.0741 to 71.303, 4 outside
-* ss_cold_low_passives, row startup_inrush, met on the schematic: 38.2997 mA (at most 40) at ss_cold_low_passives iload=0.01 ramp_us=10000 sel18=1; 4 values from 24.364 to 38.3
-* ss_cold_low_passives, row startup_soft_start, missed on the schematic: 0.785371 ms (at least 1) at ss_cold_low_passives iload=0.01 ramp_us=10000 sel18=0; 4 values from 0.78537 to 1.5248, 2 outside
-* ss_cold_low_passives, row startup_open_range, met on the schematic: 0.0321667 % (at least -2, at most 2) at ss_cold_low_passives iload=0.01 range_open=1 sel18=0
-
-* ss_hot_low_supply iload=0.01 sel18=0: final=1.2006, peak=1.2006, lowest=1.6039e-08, t_supply=9.96e-05, t_settled=0.0050207, t_rise10=0.0014044, t_rise90=0.0025352, t_ref50=0.00097606, t_ref95=0.0025615, settle_ms=4.9211, overshoot_pct=0, final_err_pct=0.046417, vout_min_v=1.6039e-08, vout_dip_pct=0.18343, iin_peak_ma=16.763, rise_ms=1.1308, refss_ramp_ms=1.5855
-* ss_hot_low_supply iload=0.01 sel18=1: final=1.7998, peak=1.7998, lowest=1.0162e-08, t_supply=9.96e-05, t_settled=0.0050245, t_rise10=0.0014153, t_rise90=0.0025431, t_ref50=0.00097618, t_ref95=0.0025617, settle_ms=4.9249, overshoot_pct=0, final_err_pct=-0.012889, vout_min_v=1.0162e-08, vout_dip_pct=0.042106, iin_peak_ma=17.689, rise_ms=1.1278, refss_ramp_ms=1.5855
-* ss_hot_low_supply iload=0.01 ramp_us=10 sel18=0: final=1.2006, peak=1.2006, lowest=1.3417e-07, t_supply=9.96e-06, t_settled=0.0049728, t_rise10=0.001356, t_rise90=0.002487, t_ref50=0.00092793, t_ref95=0.0025133, settle_ms=4.9628, overshoot_pct=0, final_err_pct=0.046333, vout_min_v=1.3417e-07, vout_dip_pct=0.16808, iin_peak_ma=16.232, rise_ms=1.131, refss_ramp_ms=1.5854
-* ss_hot_low_supply iload=0.01 ramp_us=10 sel18=1: final=1.7998, peak=1.7998, lowest=1.2811e-07, t_supply=9.96e-06, t_settled=0.0049758, t_rise10=0.0013661, t_rise90=0.0024942, t_ref50=0.00092734, t_ref95=0.0025128, settle_ms=4.9658, overshoot_pct=0, final_err_pct=-0.012889, vout_min_v=1.2811e-07, vout_dip_pct=0.040843, iin_peak_ma=16.922, rise_ms=1.128, refss_ramp_ms=1.5854
-* ss_hot_low_supply iload=0.01 ramp_us=10000 sel18=0: final=1.2006, peak=1.2006, lowest=2.8211e-10, t_supply=0.00996, t_settled=0.0094107, t_rise10=0.0060121, t_rise90=0.0075293, t_ref50=0.0058643, t_ref95=0.0075571, settle_ms=0, overshoot_pct=0, final_err_pct=0.047, vout_min_v=2.8211e-10, vout_dip_pct=0.96861, iin_peak_ma=18.282, rise_ms=1.5172, refss_ramp_ms=1.6928
-* ss_hot_low_supply iload=0.01 ramp_us=10000 sel18=1: final=1.7998, peak=1.7998, lowest=-1.2834e-09, t_supply=0.00996, t_settled=0.0094111, t_rise10=0.0060219, t_rise90=0.0075458, t_ref50=0.0058643, t_ref95=0.0075589, settle_ms=0, overshoot_pct=0, final_err_pct=-0.012278, vout_min_v=-1.2834e-09, vout_dip_pct=0.64468, iin_peak_ma=16.624, rise_ms=1.5239, refss_ramp_ms=1.6946
-* ss_hot_low_supply iload=0.01 range_open=1 sel18=0: final=1.2006, peak=1.2006, lowest=1.6039e-08, t_supply=9.96e-05, t_settled=0.0050207, t_rise10=0.0014044, t_rise90=0.0025352, t_ref50=0.00097606, t_ref95=0.0025615, settle_ms=4.9211, overshoot_pct=0, final_err_pct=0.046417, vout_min_v=1.6039e-08, vout_dip_pct=0.18369, iin_peak_ma=16.767, rise_ms=1.1308, refss_ramp_ms=1.5855
-* ss_hot_low_supply, row startup_time, met on the schematic: 4.92488 ms (at most 10) at ss_hot_low_supply iload=0.01 sel18=1; 2 values from 4.9211 to 4.9249
-* ss_hot_low_supply, row startup_overshoot, met on the schematic: 0 % (at most 5) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from 0 to 0
-* ss_hot_low_supply, row startup_final, met on the schematic: 0.0464167 % (at least -2, at most 2) at ss_hot_low_supply iload=0.01 sel18=0; 2 values from -0.012889 to 0.046417
-* ss_hot_low_supply, row startup_dip, met on the schematic: 0.968606 % (at most 1) at ss_hot_low_supply iload=0.01 ramp_us=10000 sel18=0; 4 values from 0.040843 to 0.96861
-* ss_hot_low_supply, row startup_inrush, met on the schematic: 18.2818 mA (at most 40) at ss_hot_low_supply iload=0.01 ramp_us=10000 sel18=0; 4 values from 16.232 to 18.282
-* ss_hot_low_supply, row startup_soft_start, met on the schematic: 1.58541 ms (at least 1) at ss_hot_low_supply iload=0.01 ramp_us=10 sel18=0; 4 values from 1.5854 to 1.6946
-* ss_hot_low_supply, row startup_open_range, met on the schematic: 0.0464167 % (at least -2, at most 2) at ss_hot_low_supply iload=0.01 range_open=1 sel18=0
-
 psrr
 ----
 
-* ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=1.5865, psrr_db=47.967, psrr_10hz_db=78.295, psrr_1k_db=60.292, psrr_100k_db=46.825, aux_error_10hz_db=90.945, ea_error_10hz_db=79.237, ea_error_1k_db=52.648
-* ff_cold_high_supply iload=0.01 sel18=1: ibias_ua=1.6118, psrr_db=51.843, psrr_10hz_db=83.441, psrr_1k_db=59.054, psrr_100k_db=48.762, aux_error_10hz_db=95.274, ea_error_10hz_db=84.569, ea_error_1k_db=51.194
-* ff_cold_high_supply iload=0.01 sel18=1 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), psrr_db=51.113..52.273(sigma 0.448), psrr_10hz_db=82.017..84.617(sigma 0.953), psrr_1k_db=58.808..59.26(sigma 0.18), psrr_100k_db=48.19..49.293(sigma 0.402), aux_error_10hz_db=93.972..97.673(sigma 1.34), ea_error_10hz_db=83.544..85.197(sigma 0.548), ea_error_1k_db=50.958..51.379(sigma 0.171)
-* ff_cold_high_supply, row psrr, met on the schematic: 47.96744 dB (at least 40) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
-* ff_cold_high_supply, row psrr_10hz, met on the schematic: 83.44121 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1
-* ff_cold_high_supply, row psrr_10hz_low_supply, met on the schematic: 78.29516 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
-* ff_cold_high_supply, row psrr_1k, met on the schematic: 59.05399 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1
-* ff_cold_high_supply, row psrr_1k_low_supply, met on the schematic: 60.29217 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
-* ff_cold_high_supply, row psrr_10hz_mismatch, met on the schematic: 82.01747 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 sample 2; 8 values from 82.017 to 84.617
+* ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=1.5865, psrr_db=48.089, psrr_10hz_db=78.887, psrr_1k_db=60.366, psrr_100k_db=46.117, aux_error_10hz_db=90.802, ea_error_10hz_db=79.631, ea_error_1k_db=52.822
+* ff_cold_high_supply iload=0.01 sel18=1: ibias_ua=1.6118, psrr_db=52.067, psrr_10hz_db=83.336, psrr_1k_db=59.144, psrr_100k_db=48.354, aux_error_10hz_db=95.306, ea_error_10hz_db=84.529, ea_error_1k_db=51.325
+* ff_cold_high_supply iload=0.01 sel18=1 mismatch: ibias_ua=1.5136..1.6585(sigma 0.0603), psrr_db=51.347..52.489(sigma 0.441), psrr_10hz_db=81.834..86.251(sigma 1.29), psrr_1k_db=58.888..59.338(sigma 0.176), psrr_100k_db=47.845..48.777(sigma 0.341), aux_error_10hz_db=94.036..97.691(sigma 1.34), ea_error_10hz_db=83.71..86.767(sigma 0.918), ea_error_1k_db=51.078..51.491(sigma 0.168)
+* ff_cold_high_supply, row psrr, met on the schematic: 48.08861 dB (at least 40) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
+* ff_cold_high_supply, row psrr_10hz, met on the schematic: 83.33618 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1
+* ff_cold_high_supply, row psrr_10hz_low_supply, met on the schematic: 78.88711 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
+* ff_cold_high_supply, row psrr_1k, met on the schematic: 59.14352 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1
+* ff_cold_high_supply, row psrr_1k_low_supply, met on the schematic: 60.36615 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 vdd=2.5
+* ff_cold_high_supply, row psrr_10hz_mismatch, met on the schematic: 81.83449 dB (at least 55) at ff_cold_high_supply iload=0.01 sel18=1 sample 2; 8 values from 81.834 to 86.251
 
-* ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.1386, psrr_db=46.539, psrr_10hz_db=72.84, psrr_1k_db=53.565, psrr_100k_db=45.939, aux_error_10hz_db=86.189, ea_error_10hz_db=73.972, ea_error_1k_db=45.05
-* ff_hot_high_passives iload=0.01 sel18=1: ibias_ua=2.1629, psrr_db=52.049, psrr_10hz_db=81.466, psrr_1k_db=58.561, psrr_100k_db=48.135, aux_error_10hz_db=91.993, ea_error_10hz_db=82.158, ea_error_1k_db=49.815
-* ff_hot_high_passives iload=0.01 sel18=1 mismatch: ibias_ua=2.076..2.2027(sigma 0.0526), psrr_db=51.605..52.325(sigma 0.271), psrr_10hz_db=80.229..82.767(sigma 0.954), psrr_1k_db=58.324..58.69(sigma 0.158), psrr_100k_db=47.88..48.48(sigma 0.206), aux_error_10hz_db=90.181..93.129(sigma 0.931), ea_error_10hz_db=81.432..82.65(sigma 0.478), ea_error_1k_db=49.589..49.956(sigma 0.161)
-* ff_hot_high_passives, row psrr, met on the schematic: 46.53942 dB (at least 40) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
-* ff_hot_high_passives, row psrr_10hz, met on the schematic: 81.46642 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1
-* ff_hot_high_passives, row psrr_10hz_low_supply, met on the schematic: 72.84017 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
-* ff_hot_high_passives, row psrr_1k, met on the schematic: 58.56084 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1
-* ff_hot_high_passives, row psrr_1k_low_supply, missed on the schematic: 53.56483 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
-* ff_hot_high_passives, row psrr_10hz_mismatch, met on the schematic: 80.22926 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 sample 4; 8 values from 80.229 to 82.767
+* ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.1384, psrr_db=46.614, psrr_10hz_db=73.914, psrr_1k_db=53.586, psrr_100k_db=45.289, aux_error_10hz_db=87.111, ea_error_10hz_db=75.028, ea_error_1k_db=45.14
+* ff_hot_high_passives iload=0.01 sel18=1: ibias_ua=2.1627, psrr_db=52.237, psrr_10hz_db=80.903, psrr_1k_db=58.726, psrr_100k_db=47.639, aux_error_10hz_db=91.962, ea_error_10hz_db=81.739, ea_error_1k_db=50.029
+* ff_hot_high_passives iload=0.01 sel18=1 mismatch: ibias_ua=2.0759..2.2025(sigma 0.0526), psrr_db=51.802..52.508(sigma 0.265), psrr_10hz_db=79.545..82.415(sigma 0.97), psrr_1k_db=58.485..58.85(sigma 0.155), psrr_100k_db=47.414..47.921(sigma 0.175), aux_error_10hz_db=90.122..93.111(sigma 0.941), ea_error_10hz_db=80.825..82.778(sigma 0.713), ea_error_1k_db=49.795..50.163(sigma 0.162)
+* ff_hot_high_passives, row psrr, met on the schematic: 46.61358 dB (at least 40) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
+* ff_hot_high_passives, row psrr_10hz, met on the schematic: 80.9029 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1
+* ff_hot_high_passives, row psrr_10hz_low_supply, met on the schematic: 73.91369 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
+* ff_hot_high_passives, row psrr_1k, met on the schematic: 58.72569 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1
+* ff_hot_high_passives, row psrr_1k_low_supply, missed on the schematic: 53.58574 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 vdd=2.5
+* ff_hot_high_passives, row psrr_10hz_mismatch, met on the schematic: 79.54479 dB (at least 55) at ff_hot_high_passives iload=0.01 sel18=1 sample 1; 8 values from 79.545 to 82.415
 
-* ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.4277, psrr_db=46.013, psrr_10hz_db=72.064, psrr_1k_db=55.87, psrr_100k_db=46.784, aux_error_10hz_db=85.353, ea_error_10hz_db=73.156, ea_error_1k_db=48.237
-* ff_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4277, psrr_db=46.013, psrr_10hz_db=72.064, psrr_1k_db=55.87, psrr_100k_db=46.784, aux_error_10hz_db=85.353, ea_error_10hz_db=73.156, ea_error_1k_db=48.237
-* ff_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3357..2.4706(sigma 0.0564), psrr_db=45.657..46.274(sigma 0.226), psrr_10hz_db=69.207..82.632(sigma 4.33), psrr_1k_db=55.531..56.087(sigma 0.209), psrr_100k_db=46.534..47.035(sigma 0.184), aux_error_10hz_db=75.346..113.67(sigma 11.9), ea_error_10hz_db=72.775..73.355(sigma 0.21), ea_error_1k_db=47.949..48.407(sigma 0.162)
-* ff_hot_low_supply, row psrr, met on the schematic: 46.01256 dB (at least 40) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ff_hot_low_supply, row psrr_10hz, met on the schematic: 72.06369 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1
-* ff_hot_low_supply, row psrr_10hz_low_supply, met on the schematic: 72.06369 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ff_hot_low_supply, row psrr_1k, met on the schematic: 55.87025 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1
-* ff_hot_low_supply, row psrr_1k_low_supply, met on the schematic: 55.87025 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ff_hot_low_supply, row psrr_10hz_mismatch, met on the schematic: 69.20691 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 sample 4; 8 values from 69.207 to 82.632
+* ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.4276, psrr_db=46.094, psrr_10hz_db=70.185, psrr_1k_db=55.912, psrr_100k_db=46.19, aux_error_10hz_db=85.337, ea_error_10hz_db=71.686, ea_error_1k_db=48.361
+* ff_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4276, psrr_db=46.094, psrr_10hz_db=70.185, psrr_1k_db=55.912, psrr_100k_db=46.19, aux_error_10hz_db=85.337, ea_error_10hz_db=71.686, ea_error_1k_db=48.361
+* ff_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3356..2.4705(sigma 0.0564), psrr_db=45.779..46.376(sigma 0.213), psrr_10hz_db=69.903..87.618(sigma 7.08), psrr_1k_db=55.512..56.104(sigma 0.223), psrr_100k_db=45.99..46.394(sigma 0.142), aux_error_10hz_db=75.335..121.48(sigma 14.1), ea_error_10hz_db=72.971..92.061(sigma 6.43), ea_error_1k_db=47.928..48.511(sigma 0.191)
+* ff_hot_low_supply, row psrr, met on the schematic: 46.09438 dB (at least 40) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ff_hot_low_supply, row psrr_10hz, met on the schematic: 70.18542 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1
+* ff_hot_low_supply, row psrr_10hz_low_supply, met on the schematic: 70.18542 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ff_hot_low_supply, row psrr_1k, met on the schematic: 55.91178 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1
+* ff_hot_low_supply, row psrr_1k_low_supply, met on the schematic: 55.91178 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ff_hot_low_supply, row psrr_10hz_mismatch, met on the schematic: 69.90277 dB (at least 55) at ff_hot_low_supply iload=0.01 sel18=1 sample 6; 8 values from 69.903 to 87.618
 
-* ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5: ibias_ua=1.8903, psrr_db=47.157, psrr_10hz_db=76.429, psrr_1k_db=63.399, psrr_100k_db=48.091, aux_error_10hz_db=89.889, ea_error_10hz_db=77.569, ea_error_1k_db=57.272
-* ss_cold_low_passives iload=0.01 sel18=1: ibias_ua=1.8903, psrr_db=47.157, psrr_10hz_db=76.429, psrr_1k_db=63.399, psrr_100k_db=48.091, aux_error_10hz_db=89.889, ea_error_10hz_db=77.569, ea_error_1k_db=57.272
-* ss_cold_low_passives iload=0.01 sel18=1 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), psrr_db=46.615..47.433(sigma 0.325), psrr_10hz_db=75.566..77.293(sigma 0.623), psrr_1k_db=62.965..63.664(sigma 0.291), psrr_100k_db=47.555..48.516(sigma 0.354), aux_error_10hz_db=88.915..91.705(sigma 1.01), ea_error_10hz_db=77.174..77.957(sigma 0.284), ea_error_1k_db=56.85..57.489(sigma 0.289)
-* ss_cold_low_passives, row psrr, met on the schematic: 47.15693 dB (at least 40) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
-* ss_cold_low_passives, row psrr_10hz, met on the schematic: 76.42888 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1
-* ss_cold_low_passives, row psrr_10hz_low_supply, met on the schematic: 76.42888 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
-* ss_cold_low_passives, row psrr_1k, met on the schematic: 63.39868 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1
-* ss_cold_low_passives, row psrr_1k_low_supply, met on the schematic: 63.39868 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
-* ss_cold_low_passives, row psrr_10hz_mismatch, met on the schematic: 75.56591 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 sample 4; 8 values from 75.566 to 77.293
+* ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5: ibias_ua=1.8903, psrr_db=47.328, psrr_10hz_db=79.237, psrr_1k_db=63.352, psrr_100k_db=47.667, aux_error_10hz_db=89.934, ea_error_10hz_db=79.624, ea_error_1k_db=57.326
+* ss_cold_low_passives iload=0.01 sel18=1: ibias_ua=1.8903, psrr_db=47.328, psrr_10hz_db=79.237, psrr_1k_db=63.352, psrr_100k_db=47.667, aux_error_10hz_db=89.934, ea_error_10hz_db=79.624, ea_error_1k_db=57.326
+* ss_cold_low_passives iload=0.01 sel18=1 mismatch: ibias_ua=1.7896..1.942(sigma 0.0641), psrr_db=46.777..47.588(sigma 0.326), psrr_10hz_db=69.995..78.488(sigma 2.4), psrr_1k_db=63.175..63.882(sigma 0.256), psrr_100k_db=47.199..47.983(sigma 0.296), aux_error_10hz_db=88.853..91.417(sigma 0.968), ea_error_10hz_db=72.259..79.33(sigma 2.03), ea_error_1k_db=57.145..57.903(sigma 0.279)
+* ss_cold_low_passives, row psrr, met on the schematic: 47.32806 dB (at least 40) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
+* ss_cold_low_passives, row psrr_10hz, met on the schematic: 79.23731 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1
+* ss_cold_low_passives, row psrr_10hz_low_supply, met on the schematic: 79.23731 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
+* ss_cold_low_passives, row psrr_1k, met on the schematic: 63.3523 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1
+* ss_cold_low_passives, row psrr_1k_low_supply, met on the schematic: 63.3523 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 vdd=2.5
+* ss_cold_low_passives, row psrr_10hz_mismatch, met on the schematic: 69.99455 dB (at least 55) at ss_cold_low_passives iload=0.01 sel18=1 sample 1; 8 values from 69.995 to 78.488
 
-* ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.4822, psrr_db=45.83, psrr_10hz_db=70.001, psrr_1k_db=56.595, psrr_100k_db=47.148, aux_error_10hz_db=85.621, ea_error_10hz_db=71.6, ea_error_1k_db=49.157
-* ss_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4822, psrr_db=45.83, psrr_10hz_db=70.001, psrr_1k_db=56.595, psrr_100k_db=47.148, aux_error_10hz_db=85.621, ea_error_10hz_db=71.6, ea_error_1k_db=49.157
-* ss_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3945..2.5241(sigma 0.0547), psrr_db=45.495..46.048(sigma 0.208), psrr_10hz_db=67.873..75.636(sigma 2.47), psrr_1k_db=56.258..56.755(sigma 0.189), psrr_100k_db=46.892..47.394(sigma 0.184), aux_error_10hz_db=76.526..103.49(sigma 8.54), ea_error_10hz_db=71.264..71.749(sigma 0.196), ea_error_1k_db=48.881..49.326(sigma 0.158)
-* ss_hot_low_supply, row psrr, met on the schematic: 45.83011 dB (at least 40) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ss_hot_low_supply, row psrr_10hz, met on the schematic: 70.00063 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1
-* ss_hot_low_supply, row psrr_10hz_low_supply, met on the schematic: 70.00063 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ss_hot_low_supply, row psrr_1k, met on the schematic: 56.59464 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1
-* ss_hot_low_supply, row psrr_1k_low_supply, met on the schematic: 56.59464 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
-* ss_hot_low_supply, row psrr_10hz_mismatch, met on the schematic: 67.87282 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 sample 4; 8 values from 67.873 to 75.636
+* ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5: ibias_ua=2.4822, psrr_db=45.977, psrr_10hz_db=77.676, psrr_1k_db=56.556, psrr_100k_db=46.709, aux_error_10hz_db=86.284, ea_error_10hz_db=77.43, ea_error_1k_db=49.174
+* ss_hot_low_supply iload=0.01 sel18=1: ibias_ua=2.4822, psrr_db=45.977, psrr_10hz_db=77.676, psrr_1k_db=56.556, psrr_100k_db=46.709, aux_error_10hz_db=86.284, ea_error_10hz_db=77.43, ea_error_1k_db=49.174
+* ss_hot_low_supply iload=0.01 sel18=1 mismatch: ibias_ua=2.3944..2.524(sigma 0.0547), psrr_db=45.613..46.17(sigma 0.209), psrr_10hz_db=66.779..78.49(sigma 3.51), psrr_1k_db=56.302..56.779(sigma 0.182), psrr_100k_db=46.478..46.897(sigma 0.154), aux_error_10hz_db=76.515..101.97(sigma 8.06), ea_error_10hz_db=70.182..72.868(sigma 0.779), ea_error_1k_db=49.002..49.426(sigma 0.155)
+* ss_hot_low_supply, row psrr, met on the schematic: 45.97692 dB (at least 40) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ss_hot_low_supply, row psrr_10hz, met on the schematic: 77.67641 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1
+* ss_hot_low_supply, row psrr_10hz_low_supply, met on the schematic: 77.67641 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ss_hot_low_supply, row psrr_1k, met on the schematic: 56.55636 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1
+* ss_hot_low_supply, row psrr_1k_low_supply, met on the schematic: 56.55636 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 vdd=2.5
+* ss_hot_low_supply, row psrr_10hz_mismatch, met on the schematic: 66.7787 dB (at least 55) at ss_hot_low_supply iload=0.01 sel18=1 sample 4; 8 values from 66.779 to 78.49
+
+short
+-----
+
+* ff_cold_high_supply iload=0.01 sel18=0.0 soft=0.0: before=1.2001, iin_peak=-0.055179, iin_held=-0.037576, iin_late_min=-0.03754, iin_late_max=-0.031959, vout_shorted=0.036917, peak=1.2051, final=1.2001, t_back=0.0035247, ishort_ma=55.179, ishort_held_ma=37.576, ishort_ripple_ma=5.5817, vout_shorted_v=0.036917, short_over_pct=0.41621, short_recover_ms=2.0237, final_err_pct=0.0024998
+* ff_cold_high_supply iload=0.01 sel18=0.0 soft=1.0: before=0.77384, iin_peak=-0.03839, iin_held=-0.03839, iin_late_min=-0.038358, iin_late_max=-0.038326, vout_shorted=0.037655, peak=1.2051, final=1.2001, t_back=0.0054397, ishort_ma=38.39, ishort_held_ma=38.39, ishort_ripple_ma=0.03169, vout_shorted_v=0.037655, short_over_pct=0.42225, short_recover_ms=1.9387, final_err_pct=0.01
+* ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0: before=1.7999, iin_peak=-0.055203, iin_held=-0.03836, iin_late_min=-0.03836, iin_late_max=-0.035701, vout_shorted=0.037757, peak=1.8108, final=1.7999, t_back=0.0034186, ishort_ma=55.203, ishort_held_ma=38.36, ishort_ripple_ma=2.6591, vout_shorted_v=0.037757, short_over_pct=0.60727, short_recover_ms=1.9176, final_err_pct=0.0025002
+* ff_cold_high_supply iload=0.01 sel18=1.0 soft=1.0: before=1.1636, iin_peak=-0.038391, iin_held=-0.038391, iin_late_min=-0.038358, iin_late_max=-0.03832, vout_shorted=0.037759, peak=1.8108, final=1.7999, t_back=0.0054408, ishort_ma=38.391, ishort_held_ma=38.391, ishort_ripple_ma=0.03808, vout_shorted_v=0.037759, short_over_pct=0.60128, short_recover_ms=1.9398, final_err_pct=-0.0068333
+* ff_cold_high_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6: before=1.2001, iin_peak=-0.055179, iin_held=-0.037576, iin_late_min=-0.03754, iin_late_max=-0.031959, vout_shorted=0.036917, peak=1.2051, final=1.2001, t_back=0.0035247, ishort_ma=55.179, ishort_held_ma=37.576, ishort_ripple_ma=5.5817, vout_shorted_v=0.036917, short_over_pct=0.41621, short_recover_ms=2.0237, final_err_pct=0.0024998
+* ff_cold_high_supply iload=0.01 sel18=0.0 soft=1.0 vdd=3.6: before=0.77384, iin_peak=-0.03839, iin_held=-0.03839, iin_late_min=-0.038358, iin_late_max=-0.038326, vout_shorted=0.037655, peak=1.2051, final=1.2001, t_back=0.0054397, ishort_ma=38.39, ishort_held_ma=38.39, ishort_ripple_ma=0.03169, vout_shorted_v=0.037655, short_over_pct=0.42225, short_recover_ms=1.9387, final_err_pct=0.01
+* ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6: before=1.7999, iin_peak=-0.055203, iin_held=-0.03836, iin_late_min=-0.03836, iin_late_max=-0.035701, vout_shorted=0.037757, peak=1.8108, final=1.7999, t_back=0.0034186, ishort_ma=55.203, ishort_held_ma=38.36, ishort_ripple_ma=2.6591, vout_shorted_v=0.037757, short_over_pct=0.60727, short_recover_ms=1.9176, final_err_pct=0.0025002
+* ff_cold_high_supply iload=0.01 sel18=1.0 soft=1.0 vdd=3.6: before=1.1636, iin_peak=-0.038391, iin_held=-0.038391, iin_late_min=-0.038358, iin_late_max=-0.03832, vout_shorted=0.037759, peak=1.8108, final=1.7999, t_back=0.0054408, ishort_ma=38.391, ishort_held_ma=38.391, ishort_ripple_ma=0.03808, vout_shorted_v=0.037759, short_over_pct=0.60128, short_recover_ms=1.9398, final_err_pct=-0.0068333
+* ff_cold_high_supply, row short_current, met on the schematic: 55.2026 mA (at most 80) at ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 38.39 to 55.203
+* ff_cold_high_supply, row short_overshoot, met on the schematic: 0.607272 % (at most 5) at ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 0.41621 to 0.60727
+* ff_cold_high_supply, row short_recovery, met on the schematic: 2.02374 ms (at most 5) at ff_cold_high_supply iload=0.01 sel18=0.0 soft=0.0; 4 values from 1.9176 to 2.0237
+* ff_cold_high_supply, row short_current_3v6, met on the schematic: 55.2026 mA (at most 80) at ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 38.39 to 55.203
+* ff_cold_high_supply, row short_overshoot_3v6, met on the schematic: 0.607272 % (at most 5) at ff_cold_high_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 0.41621 to 0.60727
+* ff_cold_high_supply, row short_recovery_3v6, met on the schematic: 2.02374 ms (at most 5) at ff_cold_high_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6; 4 values from 1.9176 to 2.0237
+
+* ff_hot_high_passives iload=0.01 sel18=0.0 soft=0.0: before=1.2002, iin_peak=-0.048961, iin_held=-0.048961, iin_late_min=-0.018872, iin_late_max=-0.016625, vout_shorted=0.018517, peak=1.2043, final=1.2004, t_back=0.0042241, ishort_ma=48.961, ishort_held_ma=48.961, ishort_ripple_ma=2.2471, vout_shorted_v=0.018517, short_over_pct=0.33886, short_recover_ms=2.7231, final_err_pct=0.019997
+* ff_hot_high_passives iload=0.01 sel18=0.0 soft=1.0: before=0.61136, iin_peak=-0.023441, iin_held=-0.023441, iin_late_min=-0.023431, iin_late_max=-0.023093, vout_shorted=0.02302, peak=1.2046, final=1.2002, t_back=0.0057939, ishort_ma=23.441, ishort_held_ma=23.441, ishort_ripple_ma=0.33861, vout_shorted_v=0.02302, short_over_pct=0.37992, short_recover_ms=2.2929, final_err_pct=0.020583
+* ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0: before=1.7998, iin_peak=-0.048972, iin_held=-0.048972, iin_late_min=-0.019908, iin_late_max=-0.017622, vout_shorted=0.019593, peak=1.8095, final=1.8002, t_back=0.0041176, ishort_ma=48.972, ishort_held_ma=48.972, ishort_ripple_ma=2.2858, vout_shorted_v=0.019593, short_over_pct=0.53878, short_recover_ms=2.6166, final_err_pct=0.02228
+* ff_hot_high_passives iload=0.01 sel18=1.0 soft=1.0: before=0.92103, iin_peak=-0.023674, iin_held=-0.023674, iin_late_min=-0.023671, iin_late_max=-0.023429, vout_shorted=0.023312, peak=1.8097, final=1.7999, t_back=0.0057246, ishort_ma=23.674, ishort_held_ma=23.674, ishort_ripple_ma=0.24212, vout_shorted_v=0.023312, short_over_pct=0.53811, short_recover_ms=2.2236, final_err_pct=-0.0045
+* ff_hot_high_passives iload=0.01 sel18=0.0 soft=0.0 vdd=3.6: before=1.2002, iin_peak=-0.048961, iin_held=-0.048961, iin_late_min=-0.018872, iin_late_max=-0.016625, vout_shorted=0.018517, peak=1.2043, final=1.2004, t_back=0.0042241, ishort_ma=48.961, ishort_held_ma=48.961, ishort_ripple_ma=2.2471, vout_shorted_v=0.018517, short_over_pct=0.33886, short_recover_ms=2.7231, final_err_pct=0.019997
+* ff_hot_high_passives iload=0.01 sel18=0.0 soft=1.0 vdd=3.6: before=0.61136, iin_peak=-0.023441, iin_held=-0.023441, iin_late_min=-0.023431, iin_late_max=-0.023093, vout_shorted=0.02302, peak=1.2046, final=1.2002, t_back=0.0057939, ishort_ma=23.441, ishort_held_ma=23.441, ishort_ripple_ma=0.33861, vout_shorted_v=0.02302, short_over_pct=0.37992, short_recover_ms=2.2929, final_err_pct=0.020583
+* ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0 vdd=3.6: before=1.7998, iin_peak=-0.048972, iin_held=-0.048972, iin_late_min=-0.019908, iin_late_max=-0.017622, vout_shorted=0.019593, peak=1.8095, final=1.8002, t_back=0.0041176, ishort_ma=48.972, ishort_held_ma=48.972, ishort_ripple_ma=2.2858, vout_shorted_v=0.019593, short_over_pct=0.53878, short_recover_ms=2.6166, final_err_pct=0.02228
+* ff_hot_high_passives iload=0.01 sel18=1.0 soft=1.0 vdd=3.6: before=0.92103, iin_peak=-0.023674, iin_held=-0.023674, iin_late_min=-0.023671, iin_late_max=-0.023429, vout_shorted=0.023312, peak=1.8097, final=1.7999, t_back=0.0057246, ishort_ma=23.674, ishort_held_ma=23.674, ishort_ripple_ma=0.24212, vout_shorted_v=0.023312, short_over_pct=0.53811, short_recover_ms=2.2236, final_err_pct=-0.0045
+* ff_hot_high_passives, row short_current, met on the schematic: 48.9717 mA (at most 80) at ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0; 4 values from 23.441 to 48.972
+* ff_hot_high_passives, row short_overshoot, met on the schematic: 0.538785 % (at most 5) at ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0; 4 values from 0.33886 to 0.53878
+* ff_hot_high_passives, row short_recovery, met on the schematic: 2.72309 ms (at most 5) at ff_hot_high_passives iload=0.01 sel18=0.0 soft=0.0; 4 values from 2.2236 to 2.7231
+* ff_hot_high_passives, row short_current_3v6, met on the schematic: 48.9717 mA (at most 80) at ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 23.441 to 48.972
+* ff_hot_high_passives, row short_overshoot_3v6, met on the schematic: 0.538785 % (at most 5) at ff_hot_high_passives iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 0.33886 to 0.53878
+* ff_hot_high_passives, row short_recovery_3v6, met on the schematic: 2.72309 ms (at most 5) at ff_hot_high_passives iload=0.01 sel18=0.0 soft=0.0 vdd=3.6; 4 values from 2.2236 to 2.7231
+
+* ff_hot_low_supply iload=0.01 sel18=0.0 soft=0.0: before=1.2003, iin_peak=-0.053821, iin_held=-0.053821, iin_late_min=-0.025489, iin_late_max=-0.02174, vout_shorted=0.025041, peak=1.2059, final=1.2004, t_back=0.0036266, ishort_ma=53.821, ishort_held_ma=53.821, ishort_ripple_ma=3.7486, vout_shorted_v=0.025041, short_over_pct=0.46638, short_recover_ms=2.1256, final_err_pct=0.0099974
+* ff_hot_low_supply iload=0.01 sel18=0.0 soft=1.0: before=0.76689, iin_peak=-0.028243, iin_held=-0.028243, iin_late_min=-0.02824, iin_late_max=-0.028239, vout_shorted=0.027743, peak=1.2059, final=1.2004, t_back=0.0053964, ishort_ma=28.243, ishort_held_ma=28.243, ishort_ripple_ma=0.0013, vout_shorted_v=0.027743, short_over_pct=0.49425, short_recover_ms=1.8954, final_err_pct=0.029667
+* ff_hot_low_supply iload=0.01 sel18=1.0 soft=0.0: before=1.7996, iin_peak=-0.053854, iin_held=-0.053854, iin_late_min=-0.02824, iin_late_max=-0.02824, vout_shorted=0.027819, peak=1.8104, final=1.7997, t_back=0.0033936, ishort_ma=53.854, ishort_held_ma=53.854, ishort_ripple_ma=0.00025, vout_shorted_v=0.027819, short_over_pct=0.60164, short_recover_ms=1.8926, final_err_pct=0.0065015
+* ff_hot_low_supply iload=0.01 sel18=1.0 soft=1.0: before=1.1545, iin_peak=-0.028246, iin_held=-0.028246, iin_late_min=-0.028241, iin_late_max=-0.02824, vout_shorted=0.027819, peak=1.811, final=1.7996, t_back=0.0053918, ishort_ma=28.246, ishort_held_ma=28.246, ishort_ripple_ma=0.00093, vout_shorted_v=0.027819, short_over_pct=0.60956, short_recover_ms=1.8908, final_err_pct=-0.020167
+* ff_hot_low_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6: before=1.2001, iin_peak=-0.055812, iin_held=-0.055812, iin_late_min=-0.025974, iin_late_max=-0.023614, vout_shorted=0.025516, peak=1.2051, final=1.2002, t_back=0.0034278, ishort_ma=55.812, ishort_held_ma=55.812, ishort_ripple_ma=2.3599, vout_shorted_v=0.025516, short_over_pct=0.41303, short_recover_ms=1.9268, final_err_pct=0.0071658
+* ff_hot_low_supply iload=0.01 sel18=0.0 soft=1.0 vdd=3.6: before=0.76595, iin_peak=-0.027304, iin_held=-0.027304, iin_late_min=-0.027295, iin_late_max=-0.027202, vout_shorted=0.026818, peak=1.2049, final=1.2002, t_back=0.0053172, ishort_ma=27.304, ishort_held_ma=27.304, ishort_ripple_ma=0.09267, vout_shorted_v=0.026818, short_over_pct=0.40808, short_recover_ms=1.8162, final_err_pct=0.015333
+* ff_hot_low_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6: before=1.7997, iin_peak=-0.055812, iin_held=-0.055812, iin_late_min=-0.027576, iin_late_max=-0.027552, vout_shorted=0.027131, peak=1.8103, final=1.7998, t_back=0.0032608, ishort_ma=55.812, ishort_held_ma=55.812, ishort_ripple_ma=0.02469, vout_shorted_v=0.027131, short_over_pct=0.58637, short_recover_ms=1.7598, final_err_pct=0.0053342
+* ff_hot_low_supply iload=0.01 sel18=1.0 soft=1.0 vdd=3.6: before=1.1527, iin_peak=-0.027528, iin_held=-0.027528, iin_late_min=-0.027526, iin_late_max=-0.027461, vout_shorted=0.027108, peak=1.8095, final=1.7997, t_back=0.0052629, ishort_ma=27.528, ishort_held_ma=27.528, ishort_ripple_ma=0.06459, vout_shorted_v=0.027107, short_over_pct=0.52772, short_recover_ms=1.7619, final_err_pct=-0.014
+* ff_hot_low_supply, row short_current, met on the schematic: 53.8543 mA (at most 80) at ff_hot_low_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 28.243 to 53.854
+* ff_hot_low_supply, row short_overshoot, met on the schematic: 0.609556 % (at most 5) at ff_hot_low_supply iload=0.01 sel18=1.0 soft=1.0; 4 values from 0.46638 to 0.60956
+* ff_hot_low_supply, row short_recovery, met on the schematic: 2.12562 ms (at most 5) at ff_hot_low_supply iload=0.01 sel18=0.0 soft=0.0; 4 values from 1.8908 to 2.1256
+* ff_hot_low_supply, row short_current_3v6, met on the schematic: 55.812 mA (at most 80) at ff_hot_low_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 27.304 to 55.812
+* ff_hot_low_supply, row short_overshoot_3v6, met on the schematic: 0.586372 % (at most 5) at ff_hot_low_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 0.40808 to 0.58637
+* ff_hot_low_supply, row short_recovery_3v6, met on the schematic: 1.92676 ms (at most 5) at ff_hot_low_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6; 4 values from 1.7598 to 1.9268
+
+* ss_cold_low_passives iload=0.01 sel18=0.0 soft=0.0: before=1.2004, iin_peak=-0.062931, iin_held=-0.062931, iin_late_min=-0.048902, iin_late_max=-0.048752, vout_shorted=0.048156, peak=1.6378, final=1.2004, t_back=0.0020533, ishort_ma=62.931, ishort_held_ma=62.931, ishort_ripple_ma=0.1498, vout_shorted_v=0.048156, short_over_pct=36.444, short_recover_ms=0.55228, final_err_pct=8.3307e-05
+* ss_cold_low_passives iload=0.01 sel18=0.0 soft=1.0: before=0.9509, iin_peak=-0.048898, iin_held=-0.048898, iin_late_min=-0.048898, iin_late_max=-0.048774, vout_shorted=0.048158, peak=1.6379, final=1.2004, t_back=0.0040523, ishort_ma=48.898, ishort_held_ma=48.898, ishort_ripple_ma=0.12337, vout_shorted_v=0.048158, short_over_pct=36.495, short_recover_ms=0.55131, final_err_pct=0.031833
+* ss_cold_low_passives iload=0.01 sel18=1.0 soft=0.0: before=1.7998, iin_peak=-0.062969, iin_held=-0.062969, iin_late_min=-0.048611, iin_late_max=-0.048042, vout_shorted=0.048006, peak=2.1183, final=1.7998, t_back=0.0022307, ishort_ma=62.969, ishort_held_ma=62.969, ishort_ripple_ma=0.5696, vout_shorted_v=0.048006, short_over_pct=17.697, short_recover_ms=0.72967, final_err_pct=5.5561e-05
+* ss_cold_low_passives iload=0.01 sel18=1.0 soft=1.0: before=1.4278, iin_peak=-0.048834, iin_held=-0.048834, iin_late_min=-0.048834, iin_late_max=-0.048716, vout_shorted=0.048228, peak=2.1933, final=1.7998, t_back=0.0041047, ishort_ma=48.834, ishort_held_ma=48.834, ishort_ripple_ma=0.11787, vout_shorted_v=0.048228, short_over_pct=21.848, short_recover_ms=0.6037, final_err_pct=-0.010222
+* ss_cold_low_passives iload=0.01 sel18=0.0 soft=0.0 vdd=3.6: before=1.2002, iin_peak=-0.06397, iin_held=-0.050493, iin_late_min=-0.050493, iin_late_max=-0.046483, vout_shorted=0.049621, peak=1.206, final=1.2002, t_back=0.0030212, ishort_ma=63.97, ishort_held_ma=50.493, ishort_ripple_ma=4.0095, vout_shorted_v=0.049621, short_over_pct=0.4855, short_recover_ms=1.5202, final_err_pct=0.00033327
+* ss_cold_low_passives iload=0.01 sel18=0.0 soft=1.0 vdd=3.6: before=0.94719, iin_peak=-0.050546, iin_held=-0.050546, iin_late_min=-0.050489, iin_late_max=-0.050447, vout_shorted=0.049621, peak=1.2061, final=1.2002, t_back=0.0050317, ishort_ma=50.546, ishort_held_ma=50.546, ishort_ripple_ma=0.04277, vout_shorted_v=0.049621, short_over_pct=0.50683, short_recover_ms=1.5307, final_err_pct=0.018167
+* ss_cold_low_passives iload=0.01 sel18=1.0 soft=0.0 vdd=3.6: before=1.7999, iin_peak=-0.06396, iin_held=-0.050491, iin_late_min=-0.05049, iin_late_max=-0.050456, vout_shorted=0.049758, peak=1.8116, final=1.7999, t_back=0.003031, ishort_ma=63.96, ishort_held_ma=50.491, ishort_ripple_ma=0.03453, vout_shorted_v=0.049758, short_over_pct=0.64953, short_recover_ms=1.53, final_err_pct=0.00033335
+* ss_cold_low_passives iload=0.01 sel18=1.0 soft=1.0 vdd=3.6: before=1.4233, iin_peak=-0.050549, iin_held=-0.050549, iin_late_min=-0.050489, iin_late_max=-0.050455, vout_shorted=0.049757, peak=1.8114, final=1.7999, t_back=0.0050315, ishort_ma=50.549, ishort_held_ma=50.549, ishort_ripple_ma=0.03405, vout_shorted_v=0.049757, short_over_pct=0.63189, short_recover_ms=1.5305, final_err_pct=-0.0045556
+* ss_cold_low_passives, row short_current, met on the schematic: 62.9686 mA (at most 80) at ss_cold_low_passives iload=0.01 sel18=1.0 soft=0.0; 4 values from 48.834 to 62.969
+* ss_cold_low_passives, row short_overshoot, missed on the schematic: 36.4953 % (at most 5) at ss_cold_low_passives iload=0.01 sel18=0.0 soft=1.0; 4 values from 17.697 to 36.495, 4 outside
+* ss_cold_low_passives, row short_recovery, met on the schematic: 0.729665 ms (at most 5) at ss_cold_low_passives iload=0.01 sel18=1.0 soft=0.0; 4 values from 0.55131 to 0.72967
+* ss_cold_low_passives, row short_current_3v6, met on the schematic: 63.97 mA (at most 80) at ss_cold_low_passives iload=0.01 sel18=0.0 soft=0.0 vdd=3.6; 4 values from 50.546 to 63.97
+* ss_cold_low_passives, row short_overshoot_3v6, met on the schematic: 0.649531 % (at most 5) at ss_cold_low_passives iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 0.4855 to 0.64953
+* ss_cold_low_passives, row short_recovery_3v6, met on the schematic: 1.53073 ms (at most 5) at ss_cold_low_passives iload=0.01 sel18=0.0 soft=1.0 vdd=3.6; 4 values from 1.5202 to 1.5307
+
+* ss_hot_low_supply iload=0.01 sel18=0.0 soft=0.0: before=1.2005, iin_peak=-0.053313, iin_held=-0.053313, iin_late_min=-0.03248, iin_late_max=-0.032477, vout_shorted=0.031926, peak=1.207, final=1.2005, t_back=0.0032607, ishort_ma=53.313, ishort_held_ma=53.313, ishort_ripple_ma=0.00334, vout_shorted_v=0.031926, short_over_pct=0.54211, short_recover_ms=1.7597, final_err_pct=0.0043316
+* ss_hot_low_supply iload=0.01 sel18=0.0 soft=1.0: before=0.78351, iin_peak=-0.032489, iin_held=-0.032489, iin_late_min=-0.032479, iin_late_max=-0.032478, vout_shorted=0.031927, peak=1.2069, final=1.2005, t_back=0.0052596, ishort_ma=32.489, ishort_held_ma=32.489, ishort_ripple_ma=0.00116, vout_shorted_v=0.031927, short_over_pct=0.57875, short_recover_ms=1.7586, final_err_pct=0.04225
+* ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0: before=1.7997, iin_peak=-0.053342, iin_held=-0.053342, iin_late_min=-0.032479, iin_late_max=-0.032479, vout_shorted=0.032015, peak=1.8122, final=1.7998, t_back=0.0032612, ishort_ma=53.342, ishort_held_ma=53.342, ishort_ripple_ma=0.00081, vout_shorted_v=0.032015, short_over_pct=0.69835, short_recover_ms=1.7602, final_err_pct=0.0044452
+* ss_hot_low_supply iload=0.01 sel18=1.0 soft=1.0: before=1.1777, iin_peak=-0.032491, iin_held=-0.032491, iin_late_min=-0.03248, iin_late_max=-0.032478, vout_shorted=0.032015, peak=1.8122, final=1.7997, t_back=0.0052605, ishort_ma=32.491, ishort_held_ma=32.491, ishort_ripple_ma=0.00185, vout_shorted_v=0.032015, short_over_pct=0.678, short_recover_ms=1.7595, final_err_pct=-0.016056
+* ss_hot_low_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6: before=1.2003, iin_peak=-0.0546, iin_held=-0.0546, iin_late_min=-0.028732, iin_late_max=-0.024693, vout_shorted=0.028224, peak=1.2057, final=1.2003, t_back=0.003331, ishort_ma=54.6, ishort_held_ma=54.6, ishort_ripple_ma=4.0388, vout_shorted_v=0.028224, short_over_pct=0.45148, short_recover_ms=1.83, final_err_pct=0.004249
+* ss_hot_low_supply iload=0.01 sel18=0.0 soft=1.0 vdd=3.6: before=0.77879, iin_peak=-0.031917, iin_held=-0.031917, iin_late_min=-0.031909, iin_late_max=-0.031906, vout_shorted=0.031318, peak=1.2061, final=1.2003, t_back=0.0050415, ishort_ma=31.917, ishort_held_ma=31.917, ishort_ripple_ma=0.00353, vout_shorted_v=0.031318, short_over_pct=0.51133, short_recover_ms=1.5405, final_err_pct=0.024917
+* ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6: before=1.7998, iin_peak=-0.054606, iin_held=-0.054606, iin_late_min=-0.02931, iin_late_max=-0.025177, vout_shorted=0.028876, peak=1.811, final=1.7999, t_back=0.0032895, ishort_ma=54.606, ishort_held_ma=54.606, ishort_ripple_ma=4.1334, vout_shorted_v=0.028876, short_over_pct=0.62062, short_recover_ms=1.7885, final_err_pct=0.0045004
+* ss_hot_low_supply iload=0.01 sel18=1.0 soft=1.0 vdd=3.6: before=1.1712, iin_peak=-0.031919, iin_held=-0.031919, iin_late_min=-0.031914, iin_late_max=-0.031913, vout_shorted=0.031407, peak=1.8118, final=1.7999, t_back=0.0050459, ishort_ma=31.919, ishort_held_ma=31.919, ishort_ripple_ma=0.00156, vout_shorted_v=0.031407, short_over_pct=0.657, short_recover_ms=1.5449, final_err_pct=-0.0081667
+* ss_hot_low_supply, row short_current, met on the schematic: 53.3424 mA (at most 80) at ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 32.489 to 53.342
+* ss_hot_low_supply, row short_overshoot, met on the schematic: 0.698346 % (at most 5) at ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 0.54211 to 0.69835
+* ss_hot_low_supply, row short_recovery, met on the schematic: 1.76024 ms (at most 5) at ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0; 4 values from 1.7586 to 1.7602
+* ss_hot_low_supply, row short_current_3v6, met on the schematic: 54.606 mA (at most 80) at ss_hot_low_supply iload=0.01 sel18=1.0 soft=0.0 vdd=3.6; 4 values from 31.917 to 54.606
+* ss_hot_low_supply, row short_overshoot_3v6, met on the schematic: 0.657 % (at most 5) at ss_hot_low_supply iload=0.01 sel18=1.0 soft=1.0 vdd=3.6; 4 values from 0.45148 to 0.657
+* ss_hot_low_supply, row short_recovery_3v6, met on the schematic: 1.83001 ms (at most 5) at ss_hot_low_supply iload=0.01 sel18=0.0 soft=0.0 vdd=3.6; 4 values from 1.5405 to 1.83
 
 regulation
 ----------
 
-* ff_cold_high_supply iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.34664..0.44442(sigma 0.183), ibias_ua=1.5136..1.7378(sigma 0.0626), iin_ua=181.43..191.14(sigma 2.73)
-* ff_cold_high_supply iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.29234..0.52175(sigma 0.223), ibias_ua=1.5136..1.7378(sigma 0.0626), iin_ua=184.46..194.22(sigma 2.75)
-* ff_cold_high_supply iload=0.02 sel18=0 mismatch: vout_err_pct=-0.34948..0.44156(sigma 0.183), ibias_ua=1.5136..1.7378(sigma 0.0626), iin_ua=20081..20091(sigma 2.74)
-* ff_cold_high_supply iload=0.02 sel18=1 mismatch: vout_err_pct=-0.29532..0.51887(sigma 0.223), ibias_ua=1.5136..1.7378(sigma 0.0626), iin_ua=20084..20094(sigma 2.76)
-* ff_cold_high_supply iload=0.0001 sel18=0: vout_err_pct=0.010932, ibias_ua=1.6118, iin_ua=185.77
-* ff_cold_high_supply iload=0.0001 sel18=1: vout_err_pct=-0.0062591, ibias_ua=1.6118, iin_ua=188.82
-* ff_cold_high_supply iload=0.02 sel18=0: vout_err_pct=0.0080115, ibias_ua=1.6117, iin_ua=20086
-* ff_cold_high_supply iload=0.02 sel18=1: vout_err_pct=-0.0091898, ibias_ua=1.6117, iin_ua=20089
-* ff_cold_high_supply, row regulation_typical, met on the schematic: 0.521751 % (at least -1, at most 1) at ff_cold_high_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34948 to 0.52175
-* ff_cold_high_supply, row regulation, met on the schematic: 0.0109321 % (at least -2, at most 2) at ff_cold_high_supply iload=0.0001 sel18=0; 4 values from -0.0091898 to 0.010932
-* ff_cold_high_supply, row regulation_mismatch_corners, met on the schematic: 0.521751 % (at least -2, at most 2) at ff_cold_high_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34948 to 0.52175
+* ff_cold_high_supply: not run
 
-* ff_hot_high_passives iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.36034..0.47916(sigma 0.197), ibias_ua=2.076..2.2751(sigma 0.0551), iin_ua=205.69..214.68(sigma 2.41)
-* ff_hot_high_passives iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.29614..0.54691(sigma 0.23), ibias_ua=2.076..2.2751(sigma 0.0551), iin_ua=208.34..217.38(sigma 2.43)
-* ff_hot_high_passives iload=0.02 sel18=0 mismatch: vout_err_pct=-0.3673..0.47196(sigma 0.197), ibias_ua=2.076..2.2751(sigma 0.0551), iin_ua=20106..20115(sigma 2.41)
-* ff_hot_high_passives iload=0.02 sel18=1 mismatch: vout_err_pct=-0.30345..0.53973(sigma 0.23), ibias_ua=2.076..2.2751(sigma 0.0551), iin_ua=20108..20117(sigma 2.43)
-* ff_hot_high_passives iload=0.0001 sel18=0: vout_err_pct=0.022343, ibias_ua=2.1629, iin_ua=209.72
-* ff_hot_high_passives iload=0.0001 sel18=1: vout_err_pct=-0.0041151, ibias_ua=2.1629, iin_ua=212.39
-* ff_hot_high_passives iload=0.02 sel18=0: vout_err_pct=0.015106, ibias_ua=2.1629, iin_ua=20110
-* ff_hot_high_passives iload=0.02 sel18=1: vout_err_pct=-0.011323, ibias_ua=2.1629, iin_ua=20112
-* ff_hot_high_passives, row regulation_typical, met on the schematic: 0.546912 % (at least -1, at most 1) at ff_hot_high_passives iload=0.0001 sel18=1 sample 3; 64 values from -0.3673 to 0.54691
-* ff_hot_high_passives, row regulation, met on the schematic: 0.0223426 % (at least -2, at most 2) at ff_hot_high_passives iload=0.0001 sel18=0; 4 values from -0.011323 to 0.022343
-* ff_hot_high_passives, row regulation_mismatch_corners, met on the schematic: 0.546912 % (at least -2, at most 2) at ff_hot_high_passives iload=0.0001 sel18=1 sample 3; 64 values from -0.3673 to 0.54691
+* ff_hot_high_passives: not run
 
-* ff_hot_low_supply iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.33317..0.49014(sigma 0.193), ibias_ua=2.3357..2.5465(sigma 0.0588), iin_ua=218.65..228.17(sigma 2.57)
-* ff_hot_low_supply iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.30099..0.53321(sigma 0.228), ibias_ua=2.3357..2.5465(sigma 0.0588), iin_ua=221.66..231.22(sigma 2.59)
-* ff_hot_low_supply iload=0.02 sel18=0 mismatch: vout_err_pct=-0.34045..0.48263(sigma 0.193), ibias_ua=2.3357..2.5464(sigma 0.0588), iin_ua=20119..20128(sigma 2.56)
-* ff_hot_low_supply iload=0.02 sel18=1 mismatch: vout_err_pct=-0.30873..0.52562(sigma 0.228), ibias_ua=2.3357..2.5464(sigma 0.0588), iin_ua=20122..20131(sigma 2.59)
-* ff_hot_low_supply iload=0.0001 sel18=0: vout_err_pct=0.03937, ibias_ua=2.4277, iin_ua=222.91
-* ff_hot_low_supply iload=0.0001 sel18=1: vout_err_pct=-0.011504, ibias_ua=2.4277, iin_ua=225.95
-* ff_hot_low_supply iload=0.02 sel18=0: vout_err_pct=0.031805, ibias_ua=2.4277, iin_ua=20123
-* ff_hot_low_supply iload=0.02 sel18=1: vout_err_pct=-0.019133, ibias_ua=2.4277, iin_ua=20126
-* ff_hot_low_supply, row regulation_typical, met on the schematic: 0.533205 % (at least -1, at most 1) at ff_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34045 to 0.53321
-* ff_hot_low_supply, row regulation, met on the schematic: 0.0393704 % (at least -2, at most 2) at ff_hot_low_supply iload=0.0001 sel18=0; 4 values from -0.019133 to 0.03937
-* ff_hot_low_supply, row regulation_mismatch_corners, met on the schematic: 0.533205 % (at least -2, at most 2) at ff_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34045 to 0.53321
+* ff_hot_low_supply iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.32944..0.49007(sigma 0.191), ibias_ua=2.3356..2.5464(sigma 0.0588), iin_ua=220.16..229.56(sigma 2.57)
+* ff_hot_low_supply iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.30139..0.53452(sigma 0.227), ibias_ua=2.3356..2.5464(sigma 0.0588), iin_ua=223..232.59(sigma 2.61)
+* ff_hot_low_supply iload=0.02 sel18=0 mismatch: vout_err_pct=-0.34442..0.47864(sigma 0.192), ibias_ua=2.3355..2.5463(sigma 0.0588), iin_ua=20172..20184(sigma 3.29)
+* ff_hot_low_supply iload=0.02 sel18=1 mismatch: vout_err_pct=-0.31685..0.52202(sigma 0.228), ibias_ua=2.3355..2.5463(sigma 0.0588), iin_ua=20179..20193(sigma 3.96)
+* ff_hot_low_supply iload=0.0001 sel18=0: vout_err_pct=0.04155, ibias_ua=2.4276, iin_ua=224.25
+* ff_hot_low_supply iload=0.0001 sel18=1: vout_err_pct=-0.0096589, ibias_ua=2.4276, iin_ua=227.25
+* ff_hot_low_supply iload=0.02 sel18=0: vout_err_pct=0.026685, ibias_ua=2.4275, iin_ua=20178
+* ff_hot_low_supply iload=0.02 sel18=1: vout_err_pct=-0.024418, ibias_ua=2.4275, iin_ua=20186
+* ff_hot_low_supply, row regulation_typical, met on the schematic: 0.534523 % (at least -1, at most 1) at ff_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34442 to 0.53452
+* ff_hot_low_supply, row regulation, met on the schematic: 0.0415501 % (at least -2, at most 2) at ff_hot_low_supply iload=0.0001 sel18=0; 4 values from -0.024418 to 0.04155
+* ff_hot_low_supply, row regulation_mismatch_corners, met on the schematic: 0.534523 % (at least -2, at most 2) at ff_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.34442 to 0.53452
 
-* ss_cold_low_passives iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.30921..0.45718(sigma 0.177), ibias_ua=1.7896..2.0195(sigma 0.0656), iin_ua=195.75..205.5(sigma 2.82)
-* ss_cold_low_passives iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.28735..0.50948(sigma 0.219), ibias_ua=1.7896..2.0195(sigma 0.0656), iin_ua=199.53..209.34(sigma 2.84)
-* ss_cold_low_passives iload=0.02 sel18=0 mismatch: vout_err_pct=-0.31218..0.45421(sigma 0.177), ibias_ua=1.7896..2.0194(sigma 0.0656), iin_ua=20096..20106(sigma 2.81)
-* ss_cold_low_passives iload=0.02 sel18=1 mismatch: vout_err_pct=-0.29055..0.5064(sigma 0.219), ibias_ua=1.7896..2.0194(sigma 0.0656), iin_ua=20100..20109(sigma 2.83)
-* ss_cold_low_passives iload=0.0001 sel18=0: vout_err_pct=0.034475, ibias_ua=1.8903, iin_ua=200.15
-* ss_cold_low_passives iload=0.0001 sel18=1: vout_err_pct=-0.0075809, ibias_ua=1.8903, iin_ua=203.95
-* ss_cold_low_passives iload=0.02 sel18=0: vout_err_pct=0.031442, ibias_ua=1.8903, iin_ua=20100
-* ss_cold_low_passives iload=0.02 sel18=1: vout_err_pct=-0.010717, ibias_ua=1.8903, iin_ua=20104
-* ss_cold_low_passives, row regulation_typical, met on the schematic: 0.509477 % (at least -1, at most 1) at ss_cold_low_passives iload=0.0001 sel18=1 sample 3; 64 values from -0.31218 to 0.50948
-* ss_cold_low_passives, row regulation, met on the schematic: 0.0344746 % (at least -2, at most 2) at ss_cold_low_passives iload=0.0001 sel18=0; 4 values from -0.010717 to 0.034475
-* ss_cold_low_passives, row regulation_mismatch_corners, met on the schematic: 0.509477 % (at least -2, at most 2) at ss_cold_low_passives iload=0.0001 sel18=1 sample 3; 64 values from -0.31218 to 0.50948
+* ss_cold_low_passives: not run
 
-* ss_hot_low_supply iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.31464..0.50002(sigma 0.191), ibias_ua=2.3945..2.596(sigma 0.0567), iin_ua=221.57..230.6(sigma 2.46)
-* ss_hot_low_supply iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.29303..0.53466(sigma 0.226), ibias_ua=2.3945..2.596(sigma 0.0567), iin_ua=224.77..233.85(sigma 2.48)
-* ss_hot_low_supply iload=0.02 sel18=0 mismatch: vout_err_pct=-0.3216..0.49288(sigma 0.191), ibias_ua=2.3944..2.5959(sigma 0.0567), iin_ua=20122..20131(sigma 2.47)
-* ss_hot_low_supply iload=0.02 sel18=1 mismatch: vout_err_pct=-0.30045..0.52741(sigma 0.226), ibias_ua=2.3944..2.5959(sigma 0.0567), iin_ua=20125..20134(sigma 2.48)
-* ss_hot_low_supply iload=0.0001 sel18=0: vout_err_pct=0.052837, ibias_ua=2.4823, iin_ua=225.63
-* ss_hot_low_supply iload=0.0001 sel18=1: vout_err_pct=-0.0064305, ibias_ua=2.4823, iin_ua=228.85
-* ss_hot_low_supply iload=0.02 sel18=0: vout_err_pct=0.045635, ibias_ua=2.4822, iin_ua=20126
-* ss_hot_low_supply iload=0.02 sel18=1: vout_err_pct=-0.013736, ibias_ua=2.4822, iin_ua=20129
-* ss_hot_low_supply, row regulation_typical, met on the schematic: 0.534661 % (at least -1, at most 1) at ss_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.3216 to 0.53466
-* ss_hot_low_supply, row regulation, met on the schematic: 0.0528374 % (at least -2, at most 2) at ss_hot_low_supply iload=0.0001 sel18=0; 4 values from -0.013736 to 0.052837
-* ss_hot_low_supply, row regulation_mismatch_corners, met on the schematic: 0.534661 % (at least -2, at most 2) at ss_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.3216 to 0.53466
+* ss_hot_low_supply iload=0.0001 sel18=0 mismatch: vout_err_pct=-0.31478..0.4987(sigma 0.19), ibias_ua=2.3944..2.5959(sigma 0.0567), iin_ua=222.95..231.93(sigma 2.46)
+* ss_hot_low_supply iload=0.0001 sel18=1 mismatch: vout_err_pct=-0.29558..0.53409(sigma 0.227), ibias_ua=2.3944..2.5959(sigma 0.0567), iin_ua=226.07..235.15(sigma 2.48)
+* ss_hot_low_supply iload=0.02 sel18=0 mismatch: vout_err_pct=-0.32624..0.48775(sigma 0.19), ibias_ua=2.3944..2.5958(sigma 0.0567), iin_ua=20174..20185(sigma 3.21)
+* ss_hot_low_supply iload=0.02 sel18=1 mismatch: vout_err_pct=-0.30704..0.52335(sigma 0.227), ibias_ua=2.3944..2.5958(sigma 0.0567), iin_ua=20182..20191(sigma 2.64)
+* ss_hot_low_supply iload=0.0001 sel18=0: vout_err_pct=0.051587, ibias_ua=2.4822, iin_ua=226.96
+* ss_hot_low_supply iload=0.0001 sel18=1: vout_err_pct=-0.0057551, ibias_ua=2.4822, iin_ua=230.1
+* ss_hot_low_supply iload=0.02 sel18=0: vout_err_pct=0.040057, ibias_ua=2.4821, iin_ua=20178
+* ss_hot_low_supply iload=0.02 sel18=1: vout_err_pct=-0.019375, ibias_ua=2.4821, iin_ua=20186
+* ss_hot_low_supply, row regulation_typical, met on the schematic: 0.534088 % (at least -1, at most 1) at ss_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.32624 to 0.53409
+* ss_hot_low_supply, row regulation, met on the schematic: 0.0515866 % (at least -2, at most 2) at ss_hot_low_supply iload=0.0001 sel18=0; 4 values from -0.019375 to 0.051587
+* ss_hot_low_supply, row regulation_mismatch_corners, met on the schematic: 0.534088 % (at least -2, at most 2) at ss_hot_low_supply iload=0.0001 sel18=1 sample 3; 64 values from -0.32624 to 0.53409

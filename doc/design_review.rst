@@ -304,9 +304,12 @@ the schematic.
      - With a 10 ms input ramp at ss, -40 C with low R and C, VOUT falls by
        71.3% after its first rise and the REFSS ramp lasts 0.79 ms.
      - serious
-     - Open, with ``startup_dip``. The soft-start capacitor charges while VIN
-       is still too low for the amplifiers' NMOS input pairs.
-     - ``make crossings`` (schematic); open item ``crossings_startup``.
+     - The rebuilt start-up leaf replaced that soft start, and
+       ``startup_dip`` holds at the locked corners. At the crossings the
+       power-up bench has not finished yet; the restart, short, shutdown and
+       current-limit rows miss there (README, "Crossings").
+     - ``make crossings`` (schematic, ``doc/crossings.rst``); open item
+       ``crossings_startup``.
    * - 38
      - The kit's 5 V devices fall as 1/f^0.88 to 1/f^0.89, so a pure 1/f
        flicker fit at 10 Hz reads the integrated noise 12 to 13% low, and a

@@ -286,19 +286,25 @@ fully-on 5 V NMOS does not disturb that figure.
 
 ### Crossings
 
-`make crossings` runs the block benches and the noise, loop, supply-rejection,
-regulation and power-up benches once at five crossings outside the locked
-corners, on the schematic, and writes every figure to `doc/crossings.rst`.
-Every block works at every crossing. Three groups of rows miss there, and
-each is listed in `signoff/pending`:
+`make -j 4 crossings` runs the benches once at five crossings outside the
+locked corners, on the schematic and without mismatch samples, and writes
+every figure to `doc/crossings.rst`, which names the commit of each group of
+logs. The record is partial: the power-up bench was stopped at every
+crossing, and the loop and regulation benches finished at four and two
+crossings. Every block works at every crossing. These rows miss there, and
+each group is listed in `signoff/pending`:
 
 - `ea_noise_white` is 41.2 to 44.1 nV/rtHz at ss and ff, 125 C, 2.5 V and at
   ff, 125 C with high R and C (limit 40).
 - `psrr_1k_low_supply` is 53.6 dB at ff, 125 C with high R and C, 2.5 V
   (limit 55).
-- With a 10 ms input ramp the power-up dip reaches 71.3% at ss, -40 C with low
-  R and C, where the REFSS ramp is also 0.79 ms (limit 1 ms), and 1.1% to
-  28.5% at three more crossings.
+- Start-up and protection: `brownout_dip` 2.93 to 3.91%, `brownout_rise`
+  6.75% and `enable_dip` 1.12% at ss, -40 C with low R and C;
+  `enable_restart_dip` 2.25 to 4.78% at four crossings; `shutdown_current`
+  up to 3.60 uA at ff, 125 C; `short_overshoot` up to 36.5% at ss, -40 C
+  with low R and C; `ilim_onset` 21.5 mA at ff, 125 C with high R and C
+  (limit 25), and no onset within the bench's 45 mA ramp at ss, -40 C with
+  low R and C.
 
 ### Noise model
 
