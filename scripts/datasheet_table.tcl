@@ -128,7 +128,7 @@ proc main {values_path run output configs} {
                 set worst_margin Inf
                 set status met
                 foreach entry [dict get $values $name] {
-                    lassign $entry corner value netlist
+                    lassign $entry corner value
                     lappend all $value
                     set m [margin $row $value]
                     if {$m < 0} {

@@ -3,8 +3,8 @@
 # Each VALUES.csv is the spec/values.csv (row, where, value, unit, netlist)
 # that signoff left for the configuration after it. The table replaces the
 # lines between the two "results table" markers of README.md. A cell gives the
-# least and greatest value of a row at one corner; a row with a key in
-# PENDING reads "open".
+# least and greatest value of a row at one corner; a missed row with a key in
+# PENDING reads "missed, open".
 
 source [file join [file dirname [info script]] datasheet_table.tcl]
 
@@ -36,6 +36,7 @@ proc table_lines {run pending pairs} {
     set seen {}
     foreach {values_path config} $pairs {
         set values [read_values $values_path]
+        set configuration [lindex [split [file rootname [file tail $config]] .] 0]
         foreach row [read_rows $config] {
             set name [dict get $row name]
             if {[dict exists $seen $name]} {
@@ -45,14 +46,13 @@ proc table_lines {run pending pairs} {
             set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             set cells {}
             set status met
-            set configuration [lindex [split [file rootname [file tail $config]] .] 0]
             if {![dict exists $values $name]} {
                 set cells [list "" "" ""]
                 set status "no figure"
             } else {
                 set by_corner {}
                 foreach entry [dict get $values $name] {
-                    lassign $entry corner value netlist
+                    lassign $entry corner value
                     dict lappend by_corner $corner $value
                     if {[margin $row $value] < 0} {
                         set status missed
