@@ -125,7 +125,10 @@ best figures and the designs tried: the restart after a deep supply dip or a
 short EN pulse during the soft start (``brownout_dip``,
 ``enable_restart_dip``), the shutdown current at ff_hot
 (``shutdown_current``), and the overshoot after a short during the soft
-start at ss_cold (``short_overshoot``).
+start at ss_cold (``short_overshoot``). EN taken low and high again after the
+regulator has run fails the 1 % dip limit at ss_cold on the 1.8 V range,
+because the error amplifier's bias line and the boost network keep their
+charge while EN is low.
 
 Typical curves
 --------------

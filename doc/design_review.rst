@@ -518,6 +518,13 @@ the schematic.
        zone with the error already grown.
      - Rows ``brownout_dip`` and ``enable_restart_dip``, listed in
        ``signoff/pending``.
+   * - 60
+     - EN taken low and high again after the regulator has run dips over 1%
+       at ss_cold on the 1.8 V range, because IBEA and node N keep their
+       charge.
+     - minor
+     - Open, stated in the datasheet.
+     - ``review_reenable_dip`` in ``signoff/pending``.
 
 The reviewer of 52 to 57 also ran cases that held, at tt unless named: EN
 low for 50 us across a RANGE step from 0 to 1.8 V in regulation (a full

@@ -62,7 +62,8 @@ let restart_inrush_ma = -1000*iin_re
 meas tran t_re when band=0.02 cross=last from=19m to=26m
 let restart_on_ms = 1000*(t_re - 19.06m)
 
-* Dips below the running peak, after each EN rise once VOUT has passed 10%
+* Dips below the running peak once VOUT has passed 10%, after the first EN
+* rise and after the restart. The rise at 18 ms is cut short by the pulse.
 let running = 0
 let dip_on = 0
 let dip_re = 0
